@@ -1,0 +1,38 @@
+# Column build, tests and benches
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/column.toml
+CORNER ?= tt
+COLUMN_START_NS ?= 2500
+
+include rtl/rtl.mk
+
+.PHONY: all build vectors test pytest bench-% signoff ci clean
+
+all: build
+
+build: vectors rtl-build
+
+vectors: build/column/column_vectors.hex build/accum/accum_vectors.hex
+
+build/column/column_vectors.hex: tests/cases/column_vectors.csv tools/make_vectors.py Makefile
+	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/column/pixels.inc --start-ns $(COLUMN_START_NS)
+
+build/accum/accum_vectors.hex: tests/cases/accum_vectors.csv tools/make_vectors.py Makefile
+	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/accum/pixels.inc --start-ns $(COLUMN_START_NS)
+
+test: pytest rtl-smoke
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+accum: accumulator gain over a full-scale bit plane, with the controller and the bench pixel
+.include ../circuits/accumulator.sp
+.include ../circuits/amplifier.sp
+.include ../circuits/bias.sp
+.include ../circuits/driver.sp
+.include pixel.sp
+.include ../build/accum/pixels.inc
+
+VDDA VDDA 0 {vdd}
+VCM0 VCMS 0 0.85
+RCM VCMS VCM 50
+CCM VCM 0 5p
+VPIX VPIX 0 3.3
+IBSINK VPIX VBSINK 20u
+XKB VBSINK VBSINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clock, reset and controller
+VCLK clock_source 0 PULSE(0 {vdd} 192.3077n 1n 1n 95.1538n 192.3077n)
+RCLK clock_source clock_line 1k
+CCLK clock_line 0 50f
+VRST reset_source 0 PWL(0 0 2.45u 0 2.451u {vdd})
+RRST reset_source reset_line 1k
+CRST reset_line 0 50f
+Abridge_in [clock_line reset_line] [clk rst_n] logic_in
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+Aharness [clk rst_n decision_high decision_low]
++ [ acc_r acc_s acc_z acc_fb acc_n acc_t acc_fo acc_fz acc_h1 acc_h2 acc_h3 a_i1 a_i3 a_z a_p a_n a_o
++ a_fb a_b a_co a_cz b_i1 b_i3 b_z b_p b_n b_o b_fb b_b b_co b_cz cmp_en cmp_az cmp_ct cmp_pr
++ cmp_zr cmp_uu cmp_rr cmp_lat select7 select6 select5 select4 select3 select2 select1 select0 ] harness
+.model harness d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/column_harness.vvp" "+vectors+$ROOT/build/accum/accum_vectors.hex"]
+Acmp_high decision_high logic_zero
+Acmp_low decision_low logic_zero
+.model logic_zero d_pulldown
+
+* accumulator controls through 1 kOhm and the drivers
+Abridge_out [acc_r acc_s acc_z acc_fb acc_n acc_t acc_fo acc_fz acc_h1 acc_h2 acc_h3]
++ [acc_r_v acc_s_v acc_z_v acc_fb_v acc_n_v acc_t_v acc_fo_v acc_fz_v acc_h1_v acc_h2_v acc_h3_v] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Racc_r acc_r_v acc_r_in 1k
+Racc_s acc_s_v acc_s_in 1k
+Racc_z acc_z_v acc_z_in 1k
+Racc_fb acc_fb_v acc_fb_in 1k
+Racc_n acc_n_v acc_n_in 1k
+Racc_t acc_t_v acc_t_in 1k
+Racc_fo acc_fo_v acc_fo_in 1k
+Racc_fz acc_fz_v acc_fz_in 1k
+Racc_h1 acc_h1_v acc_h1_in 1k
+Racc_h2 acc_h2_v acc_h2_in 1k
+Racc_h3 acc_h3_v acc_h3_in 1k
+Abridge_row [select7 select6 select5 select4 select3 select2 select1 select0] [row7_v row6_v row5_v row4_v row3_v row2_v row1_v row0_v] row_out
+.model row_out dac_bridge out_low=0 out_high=3.3 t_rise=1n t_fall=1n
+Rrow7 row7_v ROW7 1k
+Rrow6 row6_v ROW6 1k
+Rrow5 row5_v ROW5 1k
+Rrow4 row4_v ROW4 1k
+Rrow3 row3_v ROW3 1k
+Rrow2 row2_v ROW2 1k
+Rrow1 row1_v ROW1 1k
+Rrow0 row0_v ROW0 1k
+XDacc_r VDDA 0 acc_r_in acc_r_en acc_r_enb col_drv_tg
+XDacc_s VDDA 0 acc_s_in acc_s_en acc_s_enb col_drv_tg
+XDacc_z VDDA 0 acc_z_in acc_z_en acc_z_enb col_drv_tg
+XDacc_fb VDDA 0 acc_fb_in acc_fb_en col_drv_sum
+XDacc_n VDDA 0 acc_n_in acc_n_en col_drv_sum
+XDacc_t VDDA 0 acc_t_in acc_t_en col_drv_sum
+XDacc_fo VDDA 0 acc_fo_in acc_fo_en acc_fo_enb col_drv_tg
+XDacc_fz VDDA 0 acc_fz_in acc_fz_en acc_fz_enb col_drv_tg
+XDacc_h1 VDDA 0 acc_h1_in acc_h1_en acc_h1_enb col_drv_tg
+XDacc_h2 VDDA 0 acc_h2_in acc_h2_en acc_h2_enb col_drv_tg
+XDacc_h3 VDDA 0 acc_h3_in acc_h3_en acc_h3_enb col_drv_tg
+
+* accumulator, amplifier and bias, P loaded by adder A's C1 and two comparator inputs
+XBIAS VDDA 0 VBP VBCP VBCN VBN col_bias
+XACC VDDA 0 VCM COLR COLS SUMP P
++ acc_r_en acc_r_enb acc_s_en acc_s_enb acc_z_en acc_z_enb acc_fb_en acc_n_en acc_t_en acc_fo_en acc_fo_enb
++ acc_fz_en acc_fz_enb acc_h1_en acc_h1_enb acc_h2_en acc_h2_enb acc_h3_en acc_h3_enb col_accum
+XAMP VDDA 0 VBP VBCP VBCN SUMP P col_amp
+CLOADP P 0 300f
+
+XPIX VPIX 0 VBSINK COLR COLS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ MR0 MR1 MR2 MR3 MR4 MR5 MR6 MR7 MS0 MS1 MS2 MS3 MS4 MS5 MS6 MS7 pixel_column
+
+.control
+set num_threads=1
+save v(p) v(colr) v(cols)
+tran 1n 25018n 0 20n
+* P_1 held at the end of phase 16 of each conversion; the lines at the end of each slot's phi2
+meas tran held0 find v(p) at=5767.231n
+meas tran held1 find v(p) at=24998.001n
+meas tran reset_line0 find v(colr) at=22113.386n
+meas tran signal_line0 find v(cols) at=22113.386n
+meas tran reset_line1 find v(colr) at=22498.001n
+meas tran signal_line1 find v(cols) at=22498.001n
+meas tran reset_line2 find v(colr) at=22882.616n
+meas tran signal_line2 find v(cols) at=22882.616n
+meas tran reset_line3 find v(colr) at=23267.232n
+meas tran signal_line3 find v(cols) at=23267.232n
+let ideal = (reset_line0 - signal_line0 + reset_line1 - signal_line1 + reset_line2 - signal_line2 + reset_line3 - signal_line3) / 8
+let gain = (held1 - held0) / ideal
+let gain_error_lsb = abs(gain - 1) * 120
+echo "held_zero_v = $&held0"
+echo "held_full_v = $&held1"
+echo "ideal_step_v = $&ideal"
+echo "gain_error_lsb = $&gain_error_lsb"
+.endc
+.end

@@ -1,0 +1,124 @@
+adder: transient of the three-input adder with its amplifier and bias over six input sets
+.include ../circuits/bias.sp
+.include ../circuits/amplifier.sp
+.include ../circuits/adder.sp
+
+* supply and references
+VDD VDDA 0 {vdd}
+VREFP refp_s 0 1.25
+RREFP refp_s VREFP 1k
+VVCM vcm_s 0 0.85
+RVCM vcm_s VCM 1k
+VREFN refn_s 0 0.45
+RREFN refn_s VREFN 1k
+
+* inputs, each changed while it is not sampled
+VIN1 in1_s 0 pwl(0n 0.85 300n 0.85 301n 0.85 1068n 0.85 1069n 0.85 1836n 0.85 1837n 1.05 2604n 1.05 2605n 0.65 3372n 0.65 3373n 1.0 4140n 1.0 4141n 1.0 4908n 1.0 4909n 0.7)
+RIN1 in1_s IN1 1k
+VIN3 in3_s 0 pwl(0n 0.85 650n 0.85 651n 0.85 1418n 0.85 1419n 0.85 2186n 0.85 2187n 0.65 2954n 0.65 2955n 1.05 3722n 1.05 3723n 0.95 4490n 0.95 4491n 1.0 5258n 1.0 5259n 0.7)
+RIN3 in3_s IN3 1k
+
+* bias, loaded by the other two amplifiers and two preamplifier tails
+XB VDDA 0 VBP VBCP VBCN VBN col_bias
+XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
+XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
+CLO1 LO1 0 0.5p
+CLO2 LO2 0 0.5p
+Cpre_bp VBP 0 20f $ estimated gates of two preamplifier tails
+Cpre_bn VBN 0 20f $ estimated gates of two comparator sinks
+
+* amplifier and adder
+XA VDDA 0 VBP VBCP VBCN SUM OUT col_amp
+XAD VDDA 0 VREFP VCM VREFN IN1 IN3 SUM OUT I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB col_adder
+
+* phase controls, 192 ns phases, four phases a set
+* Summing-node switches open at the phase edge and close 4 ns after it. Gates open 2 ns after the
+* edge and close 5 ns after it, so nothing on a node closes before the other switch there is off.
+VCFB ctl_fb 0 pulse(0 {vdd} 4n 1n 1n 187n 384n)
+RCFB ctl_fb FB 1k
+VCB ctl_b 0 pulse({vdd} 0 384n 1n 1n 195n 768n)
+RCB ctl_b B 1k
+VCI1 ctl_i1 0 pulse(0 {vdd} 5n 1n 1n 188n 768n)
+RCI1 ctl_i1 I1 1k
+VCI1B ctl_i1b 0 pulse({vdd} 0 5n 1n 1n 188n 768n)
+RCI1B ctl_i1b I1B 1k
+VCCZ ctl_cz 0 pulse({vdd} 0 194n 1n 1n 194n 768n)
+RCCZ ctl_cz CZ 1k
+VCCZB ctl_czb 0 pulse(0 {vdd} 194n 1n 1n 194n 768n)
+RCCZB ctl_czb CZB 1k
+VCCO ctl_co 0 pulse(0 {vdd} 197n 1n 1n 188n 768n)
+RCCO ctl_co CO 1k
+VCCOB ctl_cob 0 pulse({vdd} 0 197n 1n 1n 188n 768n)
+RCCOB ctl_cob COB 1k
+VCI3 ctl_i3 0 pulse(0 {vdd} 389n 1n 1n 188n 768n)
+RCI3 ctl_i3 I3 1k
+VCI3B ctl_i3b 0 pulse({vdd} 0 389n 1n 1n 188n 768n)
+RCI3B ctl_i3b I3B 1k
+VCO ctl_o 0 pulse(0 {vdd} 581n 1n 1n 188n 768n)
+RCO ctl_o O 1k
+VCOB ctl_ob 0 pulse({vdd} 0 581n 1n 1n 188n 768n)
+RCOB ctl_ob OB 1k
+
+* reference chosen for each set in ph2
+VCP ctl_p 0 pwl(0n 0 3269n 0 3270n {vdd} 3458n {vdd} 3459n 0 4805n 0 4806n {vdd} 4994n {vdd} 4995n 0)
+RCP ctl_p P 1k
+VCPB ctl_pb 0 pwl(0n {vdd} 3269n {vdd} 3270n 0 3458n 0 3459n {vdd} 4805n {vdd} 4806n 0 4994n 0 4995n {vdd})
+RCPB ctl_pb PB 1k
+VCZ ctl_z 0 pwl(0n 0 197n 0 198n {vdd} 386n {vdd} 387n 0 965n 0 966n {vdd} 1154n {vdd} 1155n 0 1733n 0 1734n {vdd} 1922n {vdd} 1923n 0 4037n 0 4038n {vdd} 4226n {vdd} 4227n 0)
+RCZ ctl_z Z 1k
+VCZB ctl_zb 0 pwl(0n {vdd} 197n {vdd} 198n 0 386n 0 387n {vdd} 965n {vdd} 966n 0 1154n 0 1155n {vdd} 1733n {vdd} 1734n 0 1922n 0 1923n {vdd} 4037n {vdd} 4038n 0 4226n 0 4227n {vdd})
+RCZB ctl_zb ZB 1k
+VCN ctl_n 0 pwl(0n 0 2501n 0 2502n {vdd} 2690n {vdd} 2691n 0 5573n 0 5574n {vdd} 5762n {vdd} 5763n 0)
+RCN ctl_n N 1k
+VCNB ctl_nb 0 pwl(0n {vdd} 2501n {vdd} 2502n 0 2690n 0 2691n {vdd} 5573n {vdd} 5574n 0 5762n 0 5763n {vdd})
+RCNB ctl_nb NB 1k
+
+* next stage: the other adder's C1 through its input gate, four comparator inputs, wiring
+XNSN OUT VDDA NSA 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSP OUT 0 NSA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNC1 NSA NSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+VNSS NSS 0 0.55
+XCA1 OUT NCX sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA2 OUT NCX sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA3 OUT NCX sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA4 OUT NCX sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+VNCX NCX 0 0.9
+Cw_next OUT 0 10f $ estimated wire load to the next stage
+
+.control
+set num_threads=1
+option klu
+tran 0.2n 6144n 0 1n
+
+* Vin1 - Vin2 + Vin3 of each set; sets 0 and 1 only let the bias settle from the operating point
+compose expected values 0.850 0.850 0.850 1.250 0.450 1.100 0.750 0.950
+let worst_error = 0
+let worst_settle = 0
+
+foreach set 2 3 4 5 6 7
+  let tph4 = $set*768e-9 + 576e-9
+  let tend = $set*768e-9 + 766e-9
+  meas tran out_end find v(out) at=$&tend
+  let target = expected[$set]
+  let error = 1000*(out_end - target)
+
+  * settling: last time the output is more than 1.5 mV (half an LSB) from its final value
+  let window = (time ge tph4) * (time le tend)
+  let outside = window * (abs(v(out) - out_end) gt 1.5e-3)
+  let settle = 1e9*(vecmax(outside*time) - tph4)
+
+  echo "set $set: out $&out_end V, expected $&target V, error $&error mV, settled after $&settle ns"
+  if abs(error) > abs(worst_error)
+    let worst_error = error
+  end
+  if settle > worst_settle
+    let worst_settle = settle
+  end
+end
+
+let worst_abs = abs(worst_error)
+echo "adder_error_mv = $&worst_abs"
+echo "adder_error_signed_mv = $&worst_error"
+echo "settle_ns = $&worst_settle"
+.endc
+.end

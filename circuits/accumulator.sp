@@ -1,0 +1,77 @@
+* switched-capacitor accumulator with sign unit and Cf bank
+.subckt col_accum VDDA VSSA VCM COLR COLS SUM OUT R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B
+
+* input capacitor Cs
+* One 100 fF unit (7 x 7 um MIM) keeps the 3-sigma Cs/Cf mismatch near 0.2 %, which a 50 fF unit does not.
+XCS A TOP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* Cs to the summing node, in active slots only
+* It opens ahead of the plate switches after the last slot, so that their charge never reaches the held P.
+XMT TOP T SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sign unit and zero bit
+* Low-Vt gates, wide enough to settle 100 fF inside 185 ns in the ss_cold dead zone near 0.85 V.
+XMRN A R COLR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP A RB COLR VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSN A S COLS VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP A SB COLS VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMZN A Z VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZP A ZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* unity feedback
+* Summing node near 0.5 V, so a small low-Vt NMOS alone conducts at every corner and injects little.
+XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cf near plates to the summing node
+XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cf far plates to the output or to VCM
+XMFON FAR FO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFOP FAR FOB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFZN FAR FZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFZP FAR FZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Cf bank, 2 + 2 + 4 + 8 units
+* Separate unit instances, so that a mismatch run draws each unit on its own.
+XCF0A NEAR FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF0B NEAR FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF1A NEAR1 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF1B NEAR1 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2A NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2B NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2C NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2D NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3A NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3B NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3C NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3D NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3E NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3F NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3G NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3H NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* height selects
+* Static during a conversion. A branch that is out has its near plate held on VCM, never floating.
+XMH1 NEAR1 H1 NEAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1N NEAR1 H1B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH1P NEAR1 H1 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2 NEAR2 H2 NEAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2N NEAR2 H2B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2P NEAR2 H2 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3 NEAR3 H3 NEAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH3N NEAR3 H3B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output compensation
+* In phi1 the amplifier sits in unity feedback with little else on P, and without this
+* load its phase margin there is about 52 degrees.
+XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* estimated wire loads
+CWA A VSSA 8f
+CWSUM SUM VSSA 4f
+CWTOP TOP VSSA 3f
+CWNEAR NEAR VSSA 6f
+CWFAR FAR VSSA 10f
+CWOUT OUT VSSA 10f
+.ends col_accum

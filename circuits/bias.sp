@@ -1,0 +1,37 @@
+* col_bias: constant-gm bias with start-up and wide-swing cascode gates
+
+.subckt col_bias VDDA VSSA VBP VBCP VBCN VBN
+
+* beta multiplier
+XP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit at the density of the amplifier sources so the mirror tracks
+XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit
+XN1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, long against channel-length modulation
+XN2A VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, four make K = 4
+XN2B VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
+XN2C VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
+XN2D VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
+XR1 NR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=58 $ about 2 uA a branch at typical
+
+* start-up
+XS1A SU VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up in two long halves, well under 1 uA
+XS1B ST VSSA SU VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second half of the pull-up
+XS2 ST VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks several times the pull-up once the core runs
+XS3 VBP ST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt so it leaks little into VBP when off
+
+* NMOS cascode gate
+XC1 VBCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit
+XC2 VBCN VBCN MN VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense copy of the cascode, sets about 0.2 V on the input drain
+XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ triode device under XC2
+
+* PMOS cascode gate
+XC4 VBCP VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
+XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same type, length and density as the amplifier cascode
+XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ runs denser than XC5, and the difference leaves 0.17 to 0.25 V across the amplifier source
+
+* decoupling of the cascode gates
+XD1 VSSA VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF, holds VBCN against the kick from three amplifier cascodes
+XD2 VSSA VBCP VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF at typical, where VBCP near 1.1 V inverts it
+
+Cw_bp VBP VSSA 5f $ estimated wire load
+Cw_bn VBN VSSA 5f $ estimated wire load
+.ends col_bias

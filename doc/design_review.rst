@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of the column was reviewed before design work by reading alone, against the specification.
+Reviewers worked concrete cases through it by hand and with small Python models of the plan's own
+equations. Nothing was simulated at that stage. Each finding below changed the plan, and the last
+column names the bench, vector or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Row v+1 was selected during slot v's phi2, so a slot sampled the reset line of one pixel and the
+       signal line of the next. Slot 0 at +15/16 and 0.8 V with dark neighbours gave D = 0 instead of 30,
+       and the start-up offset depended on the image.
+     - serious
+     - Row v is held through both phases of its slot and changes at phi1. The bench pixel settles its
+       lines within phi1. A zero coefficient bit samples VCM in both phases.
+     - column bench, vector ``bright`` (rows error, error_typical)
+   * - R2
+     - With ideal comparators every residue stays inside +/-Vr/2, and the full-scale sums give u = r = 0,
+       so residue_span_v could never reach 0.8 V.
+     - serious
+     - The controller's test input force_mid sets d1 of cycle 1 to 0, which drives the adders to +/-Vr
+       while R stays exact.
+     - column bench, vectors ``forced_positive`` and ``forced_negative`` (row residue_range)
+   * - R3
+     - At ss, -40 C and 1.62 V a standard-Vt NMOS switch on a 0.75 V summing node is nearly off, and
+       low-Vt transmission gates at 0.85 V sit in a dead zone where both devices are below threshold.
+     - serious
+     - The low-Vt amplifier input puts the summing node near 0.5 V. Summing-node switches are low-Vt
+       NMOS, and mid-rail switches are wide low-Vt transmission gates.
+     - amp_ac and loops with the real switches at ss_cold (rows amp_phase_margin, stability), column
+       bench at ss_cold (row error)
+   * - R4
+     - A bench pixel with a 1.8 V follower delivers only 0.35 to 0.58 V of line difference at 1.62 V,
+       below the 0.8 V input range.
+     - serious
+     - The bench pixel uses native 3.3 V followers on a supply of its own. The column bench measures
+       the delivered COLR - COLS.
+     - column bench at ss_cold (row input_range)
+   * - R5
+     - Charge injected each slot lands on Cf, so the offset depends on the height code, and a height
+       change mid-conversion would switch Cf between bit planes.
+     - serious
+     - Height and coefficients are latched at the start of each conversion. A height change starts a
+       new calibration.
+     - latching: controller smoke test. Recalibration on a height change is not built yet and stands
+       in the pending list.
+   * - R6
+     - The CPU budget left out the duplicate conversions of the agreement run and the reruns of planted
+       faults, and came to about 125 minutes on 2 cores.
+     - serious
+     - The agreement run converts three vectors a corner, faults aim at short rows, and the column bench
+       has a 45-minute limit. The CPU time of a conversion is printed.
+     - column bench figure conversion_cpu_s, wall time printed by the CI script
+   * - R7
+     - Agreement read on quantized codes moves in 0.25 LSB steps, so a true difference of 0.01 LSB
+       could read 0.5 LSB.
+     - serious
+     - The model and the transistors are compared on the unquantized F, which adds the last residue to
+       the decisions.
+     - column bench prints the unquantized error. The agreement run is not built yet.
+   * - R8
+     - A final decision on (VCM + r_8)/2 never fires, so R and R_0 each carried 1/8 LSB and the error
+       stack reached 1.5 LSB with no margin.
+     - minor
+     - d_f is decided on r_8 itself at +/-Vr/4 with half weight, so R is in eighth-LSB units.
+     - controller smoke test (R formula), column bench (row error)
+   * - R9
+     - At H = 1 all eight slots sampled at Cs/Cf = 1/2, which cost about 0.26 LSB of kT/C noise and
+       0.54 LSB of finite-gain error.
+     - minor
+     - Slots at or beyond H stay idle with the accumulator holding.
+     - column bench vectors run H = 4 with bright pixels and non-zero coefficients in the idle slots,
+       noise bench at H = 1 and H = 4

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Figures of the column bench from the controller's conversion lines and the saved waveforms."""
+import csv
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PHASE_S = 1 / 5.2e6
+PHASES = 100
+LSB_V = 0.8 / 256
+VR_V = 0.4
+VCM_V = 0.85
+SETTLE_S = 2e-9
+CYCLE_START = [16, 33, 50, 67, 73, 79, 85, 91]
+FINAL_PHASE = 97
+ERROR_LIMIT_LSB = 1.5
+WAVES = ["time", "colr", "cols", "u", "r", "acc_fb", "acc_n", "vdda", "vrefp", "vcm", "vrefn",
+         "i_vdda", "i_vrefp", "i_vcm", "i_vrefn"]
+LINE = re.compile(r"^conversion\s+(\d+)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)\s+result\s+(-?\d+)\s+offset\s+(-?\d+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Vector:
+    name: str
+    height: int
+    force_mid: bool
+    coefficients: list
+    pixels: list
+
+
+@dataclass
+class Conversion:
+    index: int
+    raw: int
+    final: int
+    result: int
+    offset: int
+
+
+def read_vectors(path):
+    vectors = []
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                vectors.append(Vector(row["name"], int(row["height"]), row["force_mid"] == "1",
+                                      [int(row[f"c{slot}"]) for slot in range(8)],
+                                      [float(row[f"p{slot}"]) for slot in range(8)]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise BenchError(f"{path}: bad vector row {row}: {error}") from None
+    if not vectors:
+        raise BenchError(f"{path}: no vectors")
+    return vectors
+
+
+def read_conversions(text, count):
+    """The controller's line for each conversion 0..count-1, in order."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("conversion"):
+            match = LINE.match(line.strip())
+            if not match:
+                raise BenchError(f"unreadable conversion line: {line!r}")
+            index, raw, final, result, offset = map(int, match.groups())
+            found[index] = Conversion(index, raw, final, result, offset)
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise BenchError(f"no conversion line for {missing}")
+    return [found[index] for index in range(count)]
+
+
+def read_cpu_seconds(text):
+    match = re.search(r"(?m)^ngspice cpu seconds ([0-9.]+)\s*$", text)
+    if not match:
+        raise BenchError("no CPU time in the log")
+    return float(match[1])
+
+
+def read_waves(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * (len(WAVES) - 1):
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * (len(WAVES) - 1)}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: values that are not numbers")
+    # wrdata repeats the time before every vector
+    waves = {"time": data[:, 0]}
+    for position, name in enumerate(WAVES[1:]):
+        waves[name] = data[:, 2 * position + 1]
+    return waves
+
+
+def first_conversion_start(waves):
+    """Phase 0 of conversion 0: the first time the accumulator is reset (acc_fb and acc_n both high)."""
+    half = 0.5 * np.max(waves["vdda"])
+    both = (waves["acc_fb"] > half) & (waves["acc_n"] > half)
+    if not np.any(both):
+        raise BenchError("the accumulator is never reset, so no conversion started")
+    return float(waves["time"][np.argmax(both)])
+
+
+def at(waves, name, time):
+    if time < waves["time"][0] or time > waves["time"][-1]:
+        raise BenchError(f"{name} asked at {time:.4g} s, outside the simulated time")
+    return float(np.interp(time, waves["time"], waves[name]))
+
+
+def phase_end(start, conversion, phase):
+    return start + ((conversion * PHASES) + phase + 1) * PHASE_S - SETTLE_S
+
+
+def ideal_lsb(vector, differences):
+    """T / LSB for the delivered pixel differences."""
+    rows = 2 ** vector.height
+    gain = 1 / (2 * rows)
+    total = sum(vector.coefficients[slot] / 16 * differences[slot] for slot in range(rows))
+    return gain * total / LSB_V
+
+
+def unquantized(conversion, residue):
+    return conversion.raw - conversion.final + 2 * (residue - VCM_V) / VR_V
+
+
+def mean_power_w(waves, begin, end):
+    time = waves["time"]
+    keep = (time >= begin) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("no samples to integrate power over")
+    power = -sum(waves[supply][keep] * waves["i_" + supply][keep] for supply in ("vdda", "vrefp", "vcm", "vrefn"))
+    return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def figures(vectors, conversions, waves):
+    start = first_conversion_start(waves)
+    zero_residue = at(waves, "r", phase_end(start, 0, FINAL_PHASE))
+    zero_f = unquantized(conversions[0], zero_residue)
+    report, met_inputs, met_residues = [], [], []
+    for index, (vector, conversion) in enumerate(zip(vectors, conversions)):
+        rows = 2 ** vector.height
+        differences = []
+        for slot in range(8):
+            moment = phase_end(start, index, 2 * slot + 1)
+            differences.append(at(waves, "colr", moment) - at(waves, "cols", moment) if slot < rows else 0.0)
+        target = ideal_lsb(vector, differences)
+        error = abs(conversion.result - target)
+        residue = at(waves, "r", phase_end(start, index, FINAL_PHASE))
+        free_error = (unquantized(conversion, residue) - zero_f) / 8 - target
+        residues = []
+        for first in CYCLE_START:
+            residues.append(at(waves, "u", phase_end(start, index, first + 3)))
+            residues.append(at(waves, "r", phase_end(start, index, first + 6)))
+        report.append((vector.name, conversion.result, target, error, free_error))
+        if index > 0 and error <= ERROR_LIMIT_LSB:
+            met_inputs += [differences[slot] for slot in range(rows) if vector.coefficients[slot]]
+            met_residues += residues
+    worst = max(report[1:], key=lambda item: item[3])
+    free = max(report[1:], key=lambda item: abs(item[4]))
+    values = {
+        "error_lsb": worst[3],
+        "error_unquantized_lsb": abs(free[4]),
+        "input_span_v": (max(met_inputs) - min(met_inputs)) if met_inputs else 0.0,
+        "residue_span_v": (max(met_residues) - min(met_residues)) if met_residues else 0.0,
+        "power_uw": 1e6 * mean_power_w(waves, phase_end(start, 1, -1), phase_end(start, len(vectors) - 1, PHASES - 1)),
+    }
+    return values, report
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vectors_path = Path(argv[1]) if len(argv) > 1 else Path("tests/cases/column_vectors.csv")
+    try:
+        vectors = read_vectors(vectors_path)
+        log = (folder / "run.log").read_text(errors="replace")
+        conversions = read_conversions(log, len(vectors))
+        waves = read_waves(folder / "column.dat")
+        values, report = figures(vectors, conversions, waves)
+        values["conversion_cpu_s"] = read_cpu_seconds(log) / len(vectors)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"column_post: {error}", file=sys.stderr)
+        return 1
+    for name, result, target, error, free in report:
+        print(f"vector {name:16s} D {result:5d}  T/LSB {target:8.3f}  error {error:6.3f}  unquantized {free:+7.3f}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"column_post: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

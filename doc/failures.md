@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while designing the column, with its cause and the fix that went in.
+
+## Amplifier and bias
+
+**Gain of 46 to 63 dB.** The low-Vt PMOS current source of the amplifier was in triode with only 0.2 to 0.3 V across it. It is now a standard-Vt PMOS at L = 4 um, and the PMOS cascode gate generator leaves 0.17 to 0.25 V across it.
+
+**55 dB at a 1.25 V output (ss, 1.62 V, 105 C).** Two PMOS carrying the full current can't both stay saturated in 0.37 V. Half of the current is now fed into the input drain (XM5), the PMOS cascode is 96 um wide, and the bias PMOS units are less dense (32/4).
+
+**30 mV adder error and slow settling.** While the input device was cut off during slewing, the fed-in current pulled the cascode node X up to VDDA, and the swing coupled into VBCN. A diode clamp (XM6) now holds X, and VBCN and VBCP are decoupled.
+
+**Start-up pull-up out of the model bins.** L = 30 um is outside the PMOS bins (20 um at most), and a 0.42/20 PMOS stops ngspice with a model parameter error at ss. The pull-up is two 1/20 PMOS in series.
+
+## Accumulator
+
+**Gain 5 % high on a full-scale bit plane.** Cs was wired straight to the summing node. After the last active slot the input plate switch opened while Cf was still in feedback, and its signal-dependent charge (7.7 mV on P at 0.59 V) went onto Cf. A switch (acc_t) now connects Cs to the summing node in active slots only, and its driver opens it before the plate switches.
+
+**First conversion after reset off by 10 mV.** Under reset every switch was open, so the three amplifiers railed. Their recovery took about a microsecond and shifted the zero-weighted conversion that the calibration reads. Under reset the controller now holds every amplifier in unity feedback with its input plates on VCM.
+
+## Comparators and drivers
+
+**Latch decided on its own kickback.** The strobe kicked the preamplifier output Y by 0.35 V but the stored reference YR by only 0.1 V, because YR had 25 fF and Y only device capacitance. Y now carries a matching 25 fF, and the latch input pair is half as wide.
+
+**Latch regeneration stepped over.** With a 1 ns maximum step the transient skipped the sub-nanosecond regeneration, outputs hung near 1.76 V and the trip-point search was not monotonic. The comparator bench uses `.option trtol=1`, checked against a 0.05 ns step.
+
+**Preamplifier sized against a placeholder bias.** Against the real bias unit (32/4 at 2 uA) the first preamplifier source would have drawn 0.2 uA. It is now two bias units, with the enable switch on the drain side so that their capacitance stays off Y.
+
+## Controller and co-simulation
+
+**Controller unknown for a whole run.** Reset was released before the first clock edge, so the asynchronous-reset flip-flops never ran their reset branch in simulation. Benches now hold reset across at least two rising edges.
+
+**Double clocking in d_cosim.** An adc_bridge with thresholds at 0.3 and 0.7 of the supply passed the clock through an unknown state, and the controller saw two rising edges. The thresholds are now equal, at half the supply.
+
+**Deck rejected by ngspice.** A `+vectors=PATH` plusarg in the d_cosim model line was read as an expression. The harness takes `+vectors+PATH`.
+
+**Latch strobe high into the next phase.** As a lone falling-edge register, cmp_lat stayed high until the next falling edge. It is the AND of a falling-edge register and the rising-edge comparing flag.
+
+**Smoke test missed two mutations.** A rounding constant of 63 in place of 64 and the strobe fault above both passed at first. Half-LSB tie vectors and a strobe check were added.
+
+## Benches
+
+**Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.
+
+**False operating point in the loop benches.** Where the summing node has no DC path (C2 or Cf in feedback), an unbounded DC servo converged with the amplifier gate at -12 V, and an unservoed node floated. A bounded servo behind a 1e12 H choke holds the output at the level under test.
