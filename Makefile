@@ -12,13 +12,16 @@ all: build
 
 build: vectors rtl-build
 
-vectors: build/column/column_vectors.hex build/accum/accum_vectors.hex
+vectors: build/column/column_vectors.hex build/accum/accum_vectors.hex build/offset/offset_vectors.hex
 
 build/column/column_vectors.hex: tests/cases/column_vectors.csv tools/make_vectors.py Makefile
 	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/column/pixels.inc --start-ns $(COLUMN_START_NS)
 
 build/accum/accum_vectors.hex: tests/cases/accum_vectors.csv tools/make_vectors.py Makefile
 	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/accum/pixels.inc --start-ns $(COLUMN_START_NS)
+
+build/offset/offset_vectors.hex: tests/cases/offset_vectors.csv tools/make_vectors.py Makefile
+	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/offset/pixels.inc --start-ns $(COLUMN_START_NS)
 
 test: pytest rtl-smoke
 

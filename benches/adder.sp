@@ -19,7 +19,7 @@ VIN3 in3_s 0 pwl(0n 0.85 650n 0.85 651n 0.85 1418n 0.85 1419n 0.85 2186n 0.85 21
 RIN3 in3_s IN3 1k
 
 * bias, loaded by the other two amplifiers and two preamplifier tails
-XB VDDA 0 VBP VBCP VBCN VBN col_bias
+XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p

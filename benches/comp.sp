@@ -15,7 +15,7 @@ VIU VDDA VDDU 0
 VIL VDDA VDDL 0
 
 * bias, with the gate load of the three amplifier sources
-XBIAS VDDA 0 VBP VBCP VBCN VBN col_bias
+XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 CBP VBP 0 10p
 
 * references through 1 kOhm
@@ -75,11 +75,11 @@ XDRR VDDA 0 COFF RR RRB col_drv_tg
 XDLAT VDDA 0 CLAT LAT LATB col_drv_tg
 
 * upper comparator, VT = VREFP
-XPAU VDDU 0 VBP ENB XU YU col_preamp
+XPAU VDDU 0 VBPC ENB XU YU col_preamp
 XCU VDDU 0 VCM REFP PU RU UIN XU YU AZR AZ AZB CT CTB PR PRB ZR ZRB UU UUB RR RRB LATB OUTU col_comp
 
 * lower comparator, VT = VREFN
-XPAL VDDL 0 VBP ENB XL YL col_preamp
+XPAL VDDL 0 VBPC ENB XL YL col_preamp
 XCL VDDL 0 VCM REFN PL RL UIN XL YL AZR AZ AZB CT CTB PR PRB ZR ZRB UU UUB RR RRB LATB OUTL col_comp
 
 * controller input and wiring

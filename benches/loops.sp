@@ -10,7 +10,7 @@ loops: accumulator and comparator preamplifier loops, broken at the summing node
 * one accumulator with its amplifier, loop broken between SUM (return) and IN (amplifier)
 * Tian's double injection: a series source for the voltage run, a shunt source for the current run.
 .subckt accum_loop VDDA VCM COLR COLS R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B load=50f servo=0 level=0.85
-XBIAS VDDA 0 VBP VBCP VBCN VBN col_bias
+XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XACC VDDA 0 VCM COLR COLS RET OUT R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B col_accum
 XAMP VDDA 0 VBP VBCP VBCN IN OUT col_amp
 VINJ RET IN DC 0 AC {inject_v}
@@ -26,9 +26,9 @@ CLOAD OUT 0 {load}
 
 * one comparator preamplifier in auto-zero, loop broken between X (return) and the preamplifier input
 .subckt comp_loop VDDA VCM VT SIG ON OFF
-XBIAS VDDA 0 VBP VBCP VBCN VBN col_bias
+XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 CBP VBP 0 10p
-XPRE VDDA 0 VBP OFF IN Y col_preamp
+XPRE VDDA 0 VBPC OFF IN Y col_preamp
 XCMP VDDA 0 VCM VT SIG SIG SIG RET Y ON ON OFF OFF ON OFF ON OFF ON OFF ON OFF ON ON OUT col_comp
 VINJ RET IN DC 0 AC {inject_v}
 IINJ 0 IN DC 0 AC {inject_i}

@@ -29,7 +29,7 @@ RCOLS cols_s COLS 1k
 
 * The other two amplifiers and the comparator tails load the bias as in the column.
 .subckt bias_set VDDA VBP VBCP VBCN
-XBIAS VDDA 0 VBP VBCP VBCN VBN col_bias
+XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p

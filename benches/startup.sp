@@ -9,7 +9,7 @@ VSUP vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 RSUP vsup VDDA 10
 
 * bias with its column load: three amplifiers, two preamplifier tails
-XB VDDA 0 VBP VBCP VBCN VBN col_bias
+XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XA1 VDDA 0 VBP VBCP VBCN O1 O1 col_amp
 XA2 VDDA 0 VBP VBCP VBCN O2 O2 col_amp
 XA3 VDDA 0 VBP VBCP VBCN O3 O3 col_amp

@@ -7,7 +7,7 @@ XCS A TOP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * Cs to the summing node, in active slots only
 * It opens ahead of the plate switches after the last slot, so that their charge never reaches the held P.
-XMT TOP T SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT TOP T SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sign unit and zero bit
 * Low-Vt gates, wide enough to settle 100 fF inside 185 ns in the ss_cold dead zone near 0.85 V.
@@ -19,11 +19,14 @@ XMZN A Z VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 XMZP A ZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unity feedback
-* Summing node near 0.5 V, so a small low-Vt NMOS alone conducts at every corner and injects little.
+* Summing node near 0.5 V, so a small low-Vt NMOS alone conducts at every corner. At minimum width
+* its resistance cost 7 degrees of phase margin at ss_cold.
 XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cf near plates to the summing node
-XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Minimum size, because the share of its channel charge that stays on Cf when it opens depends on the
+* source behind Cs. At 2 um the column lines and VCM differed by 0.8 mV on P for every slot.
+XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cf far plates to the output or to VCM
 XMFON FAR FO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,7 +68,7 @@ XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * output compensation
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
 * load its phase margin there is about 52 degrees.
-XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF
 
 * estimated wire loads
 CWA A VSSA 8f

@@ -1,6 +1,6 @@
 * col_bias: constant-gm bias with start-up and wide-swing cascode gates
 
-.subckt col_bias VDDA VSSA VBP VBCP VBCN VBN
+.subckt col_bias VDDA VSSA VBP VBCP VBCN VBN VBPC
 
 * beta multiplier
 XP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit at the density of the amplifier sources so the mirror tracks
@@ -27,6 +27,12 @@ XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7
 XC4 VBCP VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
 XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same type, length and density as the amplifier cascode
 XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ runs denser than XC5, and the difference leaves 0.17 to 0.25 V across the amplifier source
+
+* comparator preamplifier gate, a branch of its own
+* A preamplifier in compare mode rails its output and moves the gate charge of its PMOS loads.
+* On the shared VBP that shifted every amplifier's summing node by 3 to 4 mV while adder A held u.
+XC7 VBPC VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, 2 uA
+XP3 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit, same as the preamplifier loads
 
 * decoupling of the cascode gates
 XD1 VSSA VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF, holds VBCN against the kick from three amplifier cascodes

@@ -6,7 +6,7 @@
 + cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu cmp_rr cmp_lat
 
 * bias
-XBIAS VDDA VSSA VBP VBCP VBCN VBN col_bias
+XBIAS VDDA VSSA VBP VBCP VBCN VBN VBPC col_bias
 
 * accumulator
 XACC VDDA VSSA VCM COLR COLS SUMP P
@@ -28,10 +28,10 @@ XADDB VDDA VSSA VREFP VCM VREFN U U SUMB R
 XAMPB VDDA VSSA VBP VBCP VBCN SUMB R col_amp
 
 * comparators at VCM + Vr/4 (upper) and VCM - Vr/4 (lower)
-XPREH VDDA VSSA VBP cmp_en_enb XH YH col_preamp
+XPREH VDDA VSSA VBPC cmp_en_enb XH YH col_preamp
 XCMPH VDDA VSSA VCM VREFP P R U XH YH cmp_az_rst cmp_az_en cmp_az_enb cmp_ct_en cmp_ct_enb
 + cmp_pr_en cmp_pr_enb cmp_zr_en cmp_zr_enb cmp_uu_en cmp_uu_enb cmp_rr_en cmp_rr_enb cmp_lat_enb CMP_HIGH col_comp
-XPREL VDDA VSSA VBP cmp_en_enb XL YL col_preamp
+XPREL VDDA VSSA VBPC cmp_en_enb XL YL col_preamp
 XCMPL VDDA VSSA VCM VREFN P R U XL YL cmp_az_rst cmp_az_en cmp_az_enb cmp_ct_en cmp_ct_enb
 + cmp_pr_en cmp_pr_enb cmp_zr_en cmp_zr_enb cmp_uu_en cmp_uu_enb cmp_rr_en cmp_rr_enb cmp_lat_enb CMP_LOW col_comp
 

@@ -21,7 +21,9 @@ column names the bench, vector or test that now covers it.
        and the start-up offset depended on the image.
      - serious
      - Row v is held through both phases of its slot and changes at phi1. The bench pixel settles its
-       lines within phi1. A zero coefficient bit samples VCM in both phases.
+       lines within phi1. A zero coefficient bit samples one line (COLR) in both phases. The plan had
+       VCM there, which transistor runs showed to shift the offset of a zero-weighted conversion away
+       from that of an image (see the design failures).
      - column bench, vector ``bright`` (rows error, error_typical)
    * - R2
      - With ideal comparators every residue stays inside +/-Vr/2, and the full-scale sums give u = r = 0,
@@ -80,3 +82,34 @@ column names the bench, vector or test that now covers it.
      - Slots at or beyond H stay idle with the accumulator holding.
      - column bench vectors run H = 4 with bright pixels and non-zero coefficients in the idle slots,
        noise bench at H = 1 and H = 4
+
+A second review of the plan, again by reading alone, raised two more cases. Each was run or built
+here as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The adders are ratio-independent but the accumulator gain is Cs/Cf. With a single 50 fF Cs,
+       a 0.5 % error at H = 4 and four pixels at full scale costs 0.6 LSB and the error stack reaches
+       about 1.7 LSB. The column bench has no mismatch, and the only mismatch run converts a
+       zero-weighted input, where Cs/Cf has no effect.
+     - serious
+     - The unit capacitor is 100 fF, so that the kit's MIM matching gives a 3-sigma Cs/Cf error near
+       0.2 %. The accumulator's full-scale gain is measured over a mismatch run.
+     - accum bench, project row accumulator_gain (8 mismatch samples at tt)
+   * - S2
+     - With force_mid set on the +/-15/16 full-scale sums, any excess over Vr doubles each cycle. A
+       raw offset of 3 LSB takes r_4 to 1.55 V, beyond the output swing at ss_cold, so R is no longer
+       exact and error and residue_range fail on a good column.
+     - serious
+     - force_mid is set only on two vectors with every coefficient at +/-8/16, which reach +/-Vr in
+       cycle 1 alone. The +/-15/16 sums are converted without it.
+     - column bench, vectors ``forced_positive``, ``forced_negative``, ``full_positive`` and
+       ``full_negative``

@@ -212,20 +212,21 @@ module column_controller (
         next_controls[ACC_H1] = coefficient_height >= 1;
         next_controls[ACC_H2] = coefficient_height >= 2;
         next_controls[ACC_H3] = coefficient_height >= 3;
+        // A zero bit samples COLR in both phases. On VCM, whose source is far stiffer than a column
+        // line, the share of switch charge that the accumulator keeps differed, and a zero-weighted
+        // calibration read an offset about 0.4 mV a slot away from that of a real image.
         next_controls[ACC_T] = slot_active;
         if (slot_active && !second_half) begin
             next_controls[ACC_FB] = 1'b1;
             next_controls[ACC_FZ] = 1'b1;
             next_controls[ACC_N]  = slot == 0;
-            next_controls[ACC_R]  = coefficient_bit && !coefficient_negative;
+            next_controls[ACC_R]  = !(coefficient_bit && coefficient_negative);
             next_controls[ACC_S]  = coefficient_bit && coefficient_negative;
-            next_controls[ACC_Z]  = !coefficient_bit;
         end else if (slot_active) begin
             next_controls[ACC_N]  = 1'b1;
             next_controls[ACC_FO] = 1'b1;
-            next_controls[ACC_R]  = coefficient_bit && coefficient_negative;
+            next_controls[ACC_R]  = !(coefficient_bit && !coefficient_negative);
             next_controls[ACC_S]  = coefficient_bit && !coefficient_negative;
-            next_controls[ACC_Z]  = !coefficient_bit;
         end else begin
             next_controls[ACC_N]  = 1'b1;
             next_controls[ACC_FO] = 1'b1;

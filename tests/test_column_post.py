@@ -130,3 +130,8 @@ def test_cpu_seconds_read_and_missing():
     assert post.read_cpu_seconds("x\nngspice cpu seconds 12.50\n") == pytest.approx(12.5)
     with pytest.raises(post.BenchError):
         post.read_cpu_seconds("ngspice cpu seconds\n")
+
+
+def test_conversion_line_after_progress_output():
+    text = " Reference value :  4.08664e-05conversion 0 raw 329 final 1 result 31 offset 1296\n"
+    assert post.read_conversions(text, 1)[0].raw == 329

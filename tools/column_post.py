@@ -21,7 +21,8 @@ FINAL_PHASE = 97
 ERROR_LIMIT_LSB = 1.5
 WAVES = ["time", "colr", "cols", "u", "r", "acc_fb", "acc_n", "vdda", "vrefp", "vcm", "vrefn",
          "i_vdda", "i_vrefp", "i_vcm", "i_vrefn"]
-LINE = re.compile(r"^conversion\s+(\d+)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)\s+result\s+(-?\d+)\s+offset\s+(-?\d+)\s*$")
+# ngspice's progress output can share a line with the controller's, so a line is searched, not matched
+LINE = re.compile(r"(?<![A-Za-z_])conversion\s+(\d+)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)\s+result\s+(-?\d+)\s+offset\s+(-?\d+)\b")
 
 
 class BenchError(Exception):
@@ -65,10 +66,10 @@ def read_conversions(text, count):
     """The controller's line for each conversion 0..count-1, in order."""
     found = {}
     for line in text.splitlines():
-        if line.startswith("conversion"):
-            match = LINE.match(line.strip())
+        if re.search(r"(?<![A-Za-z_])conversion\s+\d", line):
+            match = LINE.search(line)
             if not match:
-                raise BenchError(f"unreadable conversion line: {line!r}")
+                raise BenchError(f"unreadable conversion line: {line[-200:]!r}")
             index, raw, final, result, offset = map(int, match.groups())
             found[index] = Conversion(index, raw, final, result, offset)
     missing = [index for index in range(count) if index not in found]

@@ -18,6 +18,18 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **First conversion after reset off by 10 mV.** Under reset every switch was open, so the three amplifiers railed. Their recovery took about a microsecond and shifted the zero-weighted conversion that the calibration reads. Under reset the controller now holds every amplifier in unity feedback with its input plates on VCM.
 
+**Zero-weighted conversions read a different offset from images.** A slot with a zero bit put VCM on
+Cs in both phases, while a slot with a dark pixel put a column line there. The share of the Cf switch's
+channel charge that stays on Cf depends on the source behind Cs, and VCM is far stiffer than a column
+line, so dark pixels with non-zero coefficients gave 0.8 mV more on P per slot than zero bits, and the
+start-up calibration was 0.5 LSB off for every image. The Cf, feedback and Cs switches went to minimum
+size (0.4 mV a slot), and a zero bit now samples COLR in both phases, which left 0.04 mV a slot.
+
+**Held outputs moved while the comparators latched.** A preamplifier in compare mode rails its output,
+which moves the channel charge of its PMOS loads. They shared VBP with the three amplifiers, whose
+summing nodes moved by 3 to 4 mV, so adder B sampled u 13 mV low in some cycles. The preamplifiers now
+have a bias branch of their own (VBPC).
+
 ## Comparators and drivers
 
 **Latch decided on its own kickback.** The strobe kicked the preamplifier output Y by 0.35 V but the stored reference YR by only 0.1 V, because YR had 25 fF and Y only device capacitance. Y now carries a matching 25 fF, and the latch input pair is half as wide.

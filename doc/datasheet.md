@@ -1,0 +1,75 @@
+# Multiplying readout column: datasheet
+
+## Operation
+
+The column computes T = g * sum over v of C_v * dV_v, where dV_v = V(COLR) - V(COLS) is the
+difference that pixel v delivers on the two column lines (positive for light), C_v = s_v m_v / 16
+is its coefficient (sign s_v, magnitude m_v = 0 to 15), and g = 1/(2H) for a kernel of H = 2^h rows.
+Four pixels at 0.8 V fill the residue range at H = 4. One LSB is 2 Vr / 256 = 3.125 mV with
+Vr = VREFP - VCM = 0.4 V, and the 8-bit result D = round(T / LSB) is saturated to -128..127 after
+the calibrated offset is removed.
+
+A conversion takes 100 periods of the 5.2 MHz phase clock (19.2 us), whatever the coefficients.
+
+1. Four bit planes, 17 phases each. In plane k the accumulator samples every active slot v < H in
+   two phases (phi1, phi2) and adds (Cs/Cf) s_v c_v[k] dV_v to its output P, where c_v[k] is bit k
+   of m_v, most significant first. The sign unit swaps the order in which COLR and COLS reach Cs,
+   and a zero bit samples COLR in both phases. Slots at or beyond H stay idle. The last phase of a
+   plane holds P_k for the adders.
+2. Eight cycles of the two adders. Cycle k forms u_k = P_k + r_(k-1) - d1_k Vr in adder A and
+   r_k = 2 u_k - d2_k Vr in adder B, with r_0 = VCM and P_k = 0 for k > 4. Each adder is the
+   ratio-independent four-phase three-input adder, so its sum does not depend on C2/C1 or on the
+   amplifier's input level.
+3. Two auto-zeroed comparators at VCM +/- Vr/4 decide d1 on (P_k + r_(k-1))/2, d2 on u_k and a
+   final d_f on r_8. The controller forms R = sum (2 d1_k + d2_k) 2^(9-k) + d_f in eighth-LSB
+   units and D = round((R - OFS/16) / 8).
+
+The redundancy of the 1.5-bit decisions means that a comparator error up to Vr/4 (100 mV at the
+comparator input) moves the residues but leaves R exact, so the comparators need no trim. The only
+capacitor ratio that sets the gain is Cs/Cf of the accumulator.
+
+## Ports
+
+| Port | Type | Description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V |
+| VREFP, VCM, VREFN | analog in | 1.25, 0.85 and 0.45 V from the chip's reference, sampled only |
+| COLR, COLS | analog in | reset and signal lines of the column, 0.25 V to VDDA - 0.1 V |
+| acc_*, a_*, b_*, cmp_* | digital in | 39 switch controls from the controller, 1 closes the switch group |
+| CMP_HIGH, CMP_LOW | digital out | 1 when the sensed value is above VCM + Vr/4 (CMP_HIGH) or above VCM - Vr/4 (CMP_LOW) |
+
+| Controller port | Width | Description |
+|---|---|---|
+| clk, rst_n | 1, 1 | 5.2 MHz phase clock, active-low asynchronous reset |
+| sign, magnitude, height | 8, 32, 2 | coefficients of the eight slots (slot v's magnitude in bits 4v+3..4v, sign bit 1 for negative) and the height code, latched at phase 0 |
+| force_mid | 1 | test input that forces d1 of cycle 1 to 0 |
+| cmp_high, cmp_low | 1, 1 | comparator decisions, registered at the rising edge after the latch phase |
+| phases | 39 | switch controls in the order of `col_column`'s control ports |
+| row_slot, row_enable | 3, 1 | row address of the active slot, held through both of its phases |
+| result, result_valid | 8, 1 | D and its one-clock strobe in phase 99 |
+| raw | 12 | R of the last conversion |
+| offset_load, offset_in, offset | 1, 17, 17 | offset word in R units with four fractional bits, written between conversions |
+| calibrating | 1 | held low, since the start-up calibration is not built yet |
+
+Under reset the controller holds the three amplifiers in unity feedback with their input plates
+on VCM, so the first conversion after reset starts from a settled state.
+
+## Blocks
+
+| Block | Cell | Design |
+|---|---|---|
+| bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, start-up, wide-swing cascode gates, and a separate PMOS gate for the comparator preamplifiers |
+| amplifier (x3) | `col_amp` | low-Vt NMOS input 10/1, NMOS and PMOS cascodes, PMOS source of 5 uA and 5 uA bled into the input drain, 10.7 uA at tt |
+| accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, 200 fF output compensation |
+| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes and low-Vt NMOS on the summing node |
+| preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp` |
+| comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF, stored auto-zero reference for the latch, StrongARM latch with PMOS input |
+| drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers: summing-node switches open within 0.6 ns and close after 3.6 ns, plate switches open after 2.3 ns and close after 4.4 ns (tt) |
+
+## Results
+
+RESULTS
+
+## Plots
+
+PLOTS
