@@ -18,14 +18,12 @@ RIN1 in1_s IN1 1k
 VIN3 in3_s 0 pwl(0n 0.85 650n 0.85 651n 0.85 1418n 0.85 1419n 0.85 2186n 0.85 2187n 0.65 2954n 0.65 2955n 1.05 3722n 1.05 3723n 0.95 4490n 0.95 4491n 1.0 5258n 1.0 5259n 0.7)
 RIN3 in3_s IN3 1k
 
-* bias, loaded by the other two amplifiers and two preamplifier tails
+* bias, loaded by the other two amplifiers
 XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p
 CLO2 LO2 0 0.5p
-Cpre_bp VBP 0 20f $ estimated gates of two preamplifier tails
-Cpre_bn VBN 0 20f $ estimated gates of two comparator sinks
 
 * amplifier and adder
 XA VDDA 0 VBP VBCP VBCN SUM OUT col_amp

@@ -19,14 +19,12 @@ RIN1 in1_s IN1 1k
 VIN3 in3_s 0 0.85
 RIN3 in3_s IN3 1k
 
-* bias, loaded by the other two amplifiers and two preamplifier tails
+* bias, loaded by the other two amplifiers
 XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p
 CLO2 LO2 0 0.5p
-Cpre_bp VBP 0 20f $ estimated gates of two preamplifier tails
-Cpre_bn VBN 0 20f $ estimated gates of two comparator sinks
 
 * adder with static control levels
 XAD VDDA 0 VREFP VCM VREFN IN1 IN3 SUM OUT I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB col_adder

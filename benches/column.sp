@@ -5,9 +5,9 @@ column: bench pixel, readout column and controller in d_cosim
 .control
 set num_threads=1
 shell cp $ROOT/build/column/column_vectors.hex column_vectors.hex
-save v(colr) v(cols) v(xcol.u) v(xcol.r) v(acc_fb_v) v(acc_n_v) v(vdda) v(vrefp) v(vcm) v(vrefn) i(vdda) i(vrefp0) i(vcm0) i(vrefn0)
+save v(colr) v(cols) v(xcol.u) v(xcol.r) v(acc_fo_v) v(vdda) v(vrefp) v(vcm) v(vrefn) i(vdda) i(vrefp0) i(vcm0) i(vrefn0)
 tran 1n 176u 0 20n
-wrdata column.dat v(colr) v(cols) v(xcol.u) v(xcol.r) v(acc_fb_v) v(acc_n_v) v(vdda) v(vrefp) v(vcm) v(vrefn) i(vdda) i(vrefp0) i(vcm0) i(vrefn0)
+wrdata column.dat v(colr) v(cols) v(xcol.u) v(xcol.r) v(acc_fo_v) v(vdda) v(vrefp) v(vcm) v(vrefn) i(vdda) i(vrefp0) i(vcm0) i(vrefn0)
 shell /usr/bin/python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -27,15 +27,13 @@ RCOLR colr_s COLR 1k
 VCOLS cols_s 0 0.85
 RCOLS cols_s COLS 1k
 
-* The other two amplifiers and the comparator tails load the bias as in the column.
+* The other two amplifiers load the bias as in the column.
 .subckt bias_set VDDA VBP VBCP VBCN
 XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p
 CLO2 LO2 0 0.5p
-Cpre_bp VBP 0 20f $ estimated gates of two preamplifier tails
-Cpre_bn VBN 0 20f $ estimated gates of two comparator sinks
 .ends bias_set
 
 * next stage: an adder's C1 through its input gate and the Ca or Cb of both comparators

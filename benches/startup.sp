@@ -1,6 +1,7 @@
 startup: bias start-up from fast and slow supply ramps against the forced operating point
 .include ../circuits/bias.sp
 .include ../circuits/amplifier.sp
+.include ../circuits/preamp.sp
 
 .param tramp=1u
 
@@ -8,7 +9,7 @@ startup: bias start-up from fast and slow supply ramps against the forced operat
 VSUP vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 RSUP vsup VDDA 10
 
-* bias with its column load: three amplifiers, two preamplifier tails
+* bias with its column load: three amplifiers and two enabled preamplifiers in auto-zero
 XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XA1 VDDA 0 VBP VBCP VBCN O1 O1 col_amp
 XA2 VDDA 0 VBP VBCP VBCN O2 O2 col_amp
@@ -16,8 +17,8 @@ XA3 VDDA 0 VBP VBCP VBCN O3 O3 col_amp
 CO1 O1 0 0.5p
 CO2 O2 0 0.5p
 CO3 O3 0 0.5p
-Cpre_bp VBP 0 20f $ estimated gates of two preamplifier tails
-Cpre_bn VBN 0 20f $ estimated gates of two comparator sinks
+XP1 VDDA 0 VBPC 0 PX1 PX1 col_preamp
+XP2 VDDA 0 VBPC 0 PX2 PX2 col_preamp
 .nodeset v(VBN)=0.5
 
 .control

@@ -34,13 +34,9 @@ def make_waves(vectors, differences, residues_r8, supply_current=50e-6, u_level=
         return np.array([first] + values)
     waves = {"time": time, "colr": pad(colr, 1.3), "cols": pad(cols, 1.3), "r": pad(r, r_level)}
     waves["u"] = np.full_like(time, u_level)
-    resets = np.zeros_like(time)
-    for index in range(count):
-        for plane in range(4):
-            begin = START + (index * post.PHASES + 17 * plane) * post.PHASE_S
-            resets[(time > begin) & (time < begin + post.PHASE_S)] = 1.8
-    waves["acc_fb"] = resets
-    waves["acc_n"] = resets
+    # Cf's far plate goes to the output from phase 1 of the first conversion on
+    far = np.where(time > START + post.PHASE_S, 1.8, 0.0)
+    waves["acc_fo"] = far
     for name, level in (("vdda", 1.8), ("vrefp", 1.25), ("vcm", 0.85), ("vrefn", 0.45)):
         waves[name] = np.full_like(time, level)
         waves["i_" + name] = np.full_like(time, -supply_current if name == "vdda" else 0.0)
@@ -113,10 +109,10 @@ def test_waves_with_wrong_columns_fail(tmp_path):
         post.read_waves(path)
 
 
-def test_no_reset_means_no_conversion():
+def test_no_transfer_means_no_conversion():
     vectors = [vector("zero", [0] * 4, [0.0] * 4)]
     waves = make_waves(vectors, [[0.0] * 8], [0.85])
-    waves["acc_n"][:] = 0
+    waves["acc_fo"][:] = 0
     with pytest.raises(post.BenchError):
         post.figures(vectors, conversions([0]), waves)
 

@@ -19,7 +19,7 @@ SETTLE_S = 2e-9
 CYCLE_START = [16, 33, 50, 67, 73, 79, 85, 91]
 FINAL_PHASE = 97
 ERROR_LIMIT_LSB = 1.5
-WAVES = ["time", "colr", "cols", "u", "r", "acc_fb", "acc_n", "vdda", "vrefp", "vcm", "vrefn",
+WAVES = ["time", "colr", "cols", "u", "r", "acc_fo", "vdda", "vrefp", "vcm", "vrefn",
          "i_vdda", "i_vrefp", "i_vcm", "i_vrefn"]
 # ngspice's progress output can share a line with the controller's, so a line is searched, not matched
 LINE = re.compile(r"(?<![A-Za-z_])conversion\s+(\d+)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)\s+result\s+(-?\d+)\s+offset\s+(-?\d+)\b")
@@ -99,12 +99,14 @@ def read_waves(path):
 
 
 def first_conversion_start(waves):
-    """Phase 0 of conversion 0: the first time the accumulator is reset (acc_fb and acc_n both high)."""
+    """Phase 0 of conversion 0, one phase before Cf's far plate first goes to the output.
+
+    acc_fo is low under reset and in phase 0 (the Cf reset), and rises at the start of phase 1."""
     half = 0.5 * np.max(waves["vdda"])
-    both = (waves["acc_fb"] > half) & (waves["acc_n"] > half)
-    if not np.any(both):
-        raise BenchError("the accumulator is never reset, so no conversion started")
-    return float(waves["time"][np.argmax(both)])
+    high = waves["acc_fo"] > half
+    if not np.any(high):
+        raise BenchError("Cf never reached the output, so no conversion started")
+    return float(waves["time"][np.argmax(high)]) - PHASE_S
 
 
 def at(waves, name, time):
