@@ -22,19 +22,42 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run of `.ci/run` on a clean clone (`signoff run signoff/column.toml`, commit 04f416c, 2026-12-19), on the schematics with estimated wire loads. Nothing is drawn or extracted yet, and the noise is an estimate from .noise because ngspice has no periodic noise analysis. Items still open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.62 LSB (tt) | met, schematic |
+| error: weighted-sum error, every corner | at most 1.5 LSB | 0.96 LSB (ss_cold) | met, schematic |
+| input_range | at least 0.8 V | 0.818 V (ss_cold) | met, schematic |
+| residue_range | at least 0.8 V | 0.817 V (ss_cold) | met, schematic |
+| power, without the pixel model | at most 150 uW | 96.4 uW (tt) | met, schematic |
+| amp_dc_gain, every phase and temperature | at least 66 dB | 69.7 dB (ff_hot, 105 C) | met, schematic |
+| amp_phase_margin | at least 60 deg | 71.1 deg (ff_hot, -40 C) | met, schematic |
+| stability, every other loop | at least 60 deg | 60.8 deg (ss_cold, 105 C) | met, schematic |
+| startup, bias current after supply ramps | 0.95 to 1.05 | 0.99994 (ss_cold, 105 C) | met, schematic |
+| noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.170 LSB (ff_hot) | met, schematic |
+| offset_uncalibrated, 16 mismatch samples (stretch) | none | 9.9 to 10.4 LSB (tt) | measured, schematic |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.29 LSB (tt) | met, schematic |
+| offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | not built |
+
+The column converts nine vectors at each corner (tests/cases/column_vectors.csv): a zero-weighted conversion whose raw word is written back as the offset word, one bright pixel with dark neighbours at +/-15/16, three random signed four-pixel sums, the two full-scale sums at +/-15/16, and two sums at +/-8/16 with force_mid set, which drive the adders to +/-Vr. One conversion takes 150 to 200 CPU-seconds at tt, which is over the two-minute goal (see doc/failures.md), and the CI run took 33.5 minutes on eight cores, over its 30-minute aim.
 
 ## Running it
 
 ```
-make build && make bench-column CORNER=tt     # set-up (vectors, controller harness) and the main bench
-make test                                     # pytest of the measurement scripts and the controller smoke test
+apt-get install -y make python3-numpy python3-pytest python3-matplotlib && make build && make bench-column CORNER=tt
+make test
 ```
+
+The first line installs the Python packages, builds the vectors and the controller harness, and
+runs the main bench (the whole column at tt, twenty to thirty minutes). The second runs pytest of the
+measurement scripts and the controller smoke testbench in Icarus.
 
 `.ci/run` installs the Debian packages it needs (make, python3-numpy, python3-pytest,
 python3-matplotlib), builds, runs `make test`, and then `signoff run` on every configuration in
 `signoff/`. The project needs these tools, which the machine provides: ngspice 45 with d_cosim and
-Icarus Verilog (ivlng), Yosys with read_slang, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+Icarus Verilog (ivlng), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list (`signoff/pending`), which
 CI prints.

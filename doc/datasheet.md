@@ -68,8 +68,43 @@ on VCM, so the first conversion after reset starts from a settled state.
 
 ## Results
 
-RESULTS
+The figures come from the CI run of commit 04f416c (`signoff run signoff/column.toml` on a clean
+clone), on the schematics with estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold
+(-40 C, 1.62 V, high R and C) and ff_hot (105 C, 1.98 V, low R and C).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Weighted-sum error, worst of eight vectors (LSB) | 0.62 | 0.96 | 0.41 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.25 | 1.22 | 0.33 | |
+| Span of pixel differences in met conversions (V) | 0.810 | 0.818 | 0.798 | 0.8 at ss_cold |
+| Span of adder outputs in met conversions (V) | 0.832 | 0.817 | 0.837 | 0.8 at ss_cold |
+| Power from VDDA and the references (uW) | 96.4 | 60.2 | 182.3 | 150 at tt |
+| Amplifier DC gain, worst phase and temperature (dB) | 70.96 | 69.78 | 69.71 | 66 |
+| Amplifier phase margin, worst phase and temperature (deg) | 72.1 | 72.9 | 71.1 | 60 |
+| Least phase margin of the accumulator and preamplifier loops (deg) | 63.4 | 60.8 | 64.5 | 60 |
+| Bias current after supply ramps over its forced value | 0.999999 | 0.99994 | 0.999996 | 0.95 to 1.05 |
+| Noise at the residue, estimate from .noise (LSB rms) | 0.137 | 0.110 | 0.170 | 0.25 |
+| CPU time of one conversion (s) | 202 | 201 | 204 | |
+
+At tt the raw offset of a single zero-weighted conversion is 9.9 to 10.4 LSB over 16 mismatch
+samples, and the accumulator's full-scale gain error is at most 0.29 LSB over 8 samples (referred to
+120 LSB of signal). The large raw offset comes mostly from the charge injected by the adders'
+summing-node switches, which the adder bench shows as a fixed error of 7 to 16 mV per addition
+(adder_error_mv at the three corners, from that bench run while the adder was designed). Calibration removes it, but it also uses up output
+swing: with force_mid at +8/16 adder B reaches 1.32 V at tt, and at ss_cold the forced and full-scale
+positive sums lose about 1 LSB before rounding.
+
+The CPU times were taken with every core of the machine busy. With four runs on eight cores a
+conversion took 147 s.
 
 ## Plots
 
-PLOTS
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run named above.
+
+![Adder outputs during the forced +8/16 conversion at tt](plots/residues_forced_positive.png)
+
+Adder outputs u and r during the forced +8/16 conversion at tt. force_mid holds d1 of cycle 1 at 0, so u and r reach VCM + Vr in cycle 1 and the cycles after it bring them back. The dotted lines are VREFN, VCM and VREFP. Between its uses each adder sits in unity feedback at its input level, near 0.55 V.
+
+![Error of each vector at the three corners](plots/error_per_vector.png)
+
+Error of the 8-bit result, D - T/LSB, for each vector at the three corners. The red lines are the specification's 1.5 LSB.

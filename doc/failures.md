@@ -55,3 +55,18 @@ have a bias branch of their own (VBPC).
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.
 
 **False operating point in the loop benches.** Where the summing node has no DC path (C2 or Cf in feedback), an unbounded DC servo converged with the amplifier gate at -12 V, and an unservoed node floated. A bounded servo behind a 1e12 H choke holds the output at the level under test.
+
+## Simulation time
+
+**A conversion takes about 147 CPU-seconds at tt, against a goal of 120.** The column has about 500
+MOSFETs, half of them in the 47 switch drivers, and three quarters of the run time is spent evaluating
+devices. Three changes were tried, each on the same six microseconds of the column at tt.
+
+| Attempt | Effect | Kept |
+|---|---|---|
+| `.option bypass=1`, so that devices whose terminals have not moved are not evaluated again | device load time 31 % lower, and the same raw word on a zero-weighted conversion | yes |
+| 1 ns edges on the clock and the controller bridges, 20 ns maximum step | 9 % fewer time points | yes |
+| `reltol=2e-3` | 26 % fewer time points, but the accumulator's gain error moved by 0.1 LSB | no |
+
+The next step is fewer driver devices (a driver that shares its delay stage between the two gates of
+a transmission gate), which the remaining 20 % needs.
