@@ -212,10 +212,10 @@ module column_controller (
         next_controls[ACC_H1] = coefficient_height >= 1;
         next_controls[ACC_H2] = coefficient_height >= 2;
         next_controls[ACC_H3] = coefficient_height >= 3;
+        next_controls[ACC_T] = slot_active;
         // A zero bit samples COLR in both phases. On VCM, whose source is far stiffer than a column
         // line, the share of switch charge that the accumulator keeps differed, and a zero-weighted
         // calibration read an offset about 0.4 mV a slot away from that of a real image.
-        next_controls[ACC_T] = slot_active;
         if (slot_active && !second_half) begin
             next_controls[ACC_FB] = 1'b1;
             next_controls[ACC_FZ] = 1'b1;
