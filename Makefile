@@ -6,22 +6,18 @@ COLUMN_START_NS ?= 2500
 
 include rtl/rtl.mk
 
-.PHONY: all build vectors test pytest bench-% signoff ci clean
+.PHONY: all build vectors test pytest bench-% mismatch-column signoff ci clean
 
 all: build
 
 build: vectors rtl-build
 
-vectors: build/column/column_vectors.hex build/accum/accum_vectors.hex build/offset/offset_vectors.hex
+VECTOR_SETS := column column_full column_random accum offset
 
-build/column/column_vectors.hex: tests/cases/column_vectors.csv tools/make_vectors.py Makefile
-	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/column/pixels.inc --start-ns $(COLUMN_START_NS)
+vectors: $(foreach set,$(VECTOR_SETS),build/$(set)/column_vectors.hex)
 
-build/accum/accum_vectors.hex: tests/cases/accum_vectors.csv tools/make_vectors.py Makefile
-	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/accum/pixels.inc --start-ns $(COLUMN_START_NS)
-
-build/offset/offset_vectors.hex: tests/cases/offset_vectors.csv tools/make_vectors.py Makefile
-	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/offset/pixels.inc --start-ns $(COLUMN_START_NS)
+build/%/column_vectors.hex: tests/cases/%_vectors.csv tools/make_vectors.py Makefile
+	$(PYTHON) tools/make_vectors.py $< --hex $@ --pixels build/$*/pixels.inc --start-ns $(COLUMN_START_NS)
 
 test: pytest rtl-smoke
 
@@ -30,6 +26,10 @@ pytest:
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# The random signed sums over 8 mismatch samples at tt, about 80 CPU-minutes; outside CI.
+mismatch-column: build
+	signoff sim $(CONFIG) column_random --corner tt --samples 8
 
 signoff: build
 	signoff run $(CONFIG)

@@ -32,7 +32,7 @@ Aharness [clk rst_n decision_high decision_low]
 + a_fb a_b a_co a_cz b_i1 b_i3 b_z b_p b_n b_o b_fb b_b b_co b_cz cmp_en cmp_az cmp_ct cmp_pr
 + cmp_zr cmp_uu cmp_rr cmp_lat select7 select6 select5 select4 select3 select2 select1 select0 ] harness
 .model harness d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/column_harness.vvp" "+vectors+$ROOT/build/accum/accum_vectors.hex"]
++ sim_args=["$ROOT/build/rtl/column_harness.vvp" "+vectors+$ROOT/build/accum/column_vectors.hex"]
 Acmp_high decision_high logic_zero
 Acmp_low decision_low logic_zero
 .model logic_zero d_pulldown
@@ -82,8 +82,8 @@ XACC VDDA 0 VCM COLR COLS SUMP P
 XAMP VDDA 0 VBP VBCP VBCN SUMP P col_amp
 CLOADP P 0 300f
 
-XPIX VPIX 0 VBSINK COLR COLS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ MR0 MR1 MR2 MR3 MR4 MR5 MR6 MR7 MS0 MS1 MS2 MS3 MS4 MS5 MS6 MS7 pixel_column
+XPIX VPIX 0 VBSINK VRST PIXRST PIXSHR PIXSHS COLR COLS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 pixel_column
 
 .control
 set num_threads=1

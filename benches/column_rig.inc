@@ -104,6 +104,6 @@ XCOL VDDA 0 VREFP VCM VREFN COLR COLS CMP_HIGH CMP_LOW
 + a_i1_in a_i3_in a_z_in a_p_in a_n_in a_o_in a_fb_in a_b_in a_co_in a_cz_in b_i1_in b_i3_in b_z_in
 + b_p_in b_n_in b_o_in b_fb_in b_b_in b_co_in b_cz_in cmp_en_in cmp_az_in cmp_ct_in cmp_pr_in
 + cmp_zr_in cmp_uu_in cmp_rr_in cmp_lat_in col_column
-XPIX VPIX 0 VBSINK COLR COLS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
-+ MR0 MR1 MR2 MR3 MR4 MR5 MR6 MR7 MS0 MS1 MS2 MS3 MS4 MS5 MS6 MS7 pixel_column
+XPIX VPIX 0 VBSINK VRST PIXRST PIXSHR PIXSHS COLR COLS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 pixel_column
 

@@ -14,25 +14,30 @@ def vector(name, coefficients, pixels, height=2):
     return post.Vector(name, height, False, coefficients + [0] * (8 - len(coefficients)), pixels + [0.0] * (8 - len(pixels)))
 
 
-def make_waves(vectors, differences, residues_r8, supply_current=50e-6, u_level=0.9, r_level=0.8):
-    """Piecewise-constant waveforms: each slot's line difference during its two phases, one r_8 per conversion."""
+def make_waves(vectors, differences, residues_r8, supply_current=50e-6, u_level=0.9, r_level=0.8, held=None):
+    """Piecewise-constant waveforms: each slot's line difference during its two phases, one r_8 per conversion,
+    and P_k of each conversion (held[index][k - 1]) in the phase where adder A samples it."""
     count = len(vectors)
-    times, colr, cols, r = [], [], [], []
+    times, colr, cols, r, p = [], [], [], [], []
     for index in range(count):
         for phase in range(post.PHASES):
             begin = START + (index * post.PHASES + phase) * post.PHASE_S
             slot = phase // 2
             difference = differences[index][slot] if phase < 16 else 0.0
             residue = residues_r8[index] if phase >= post.FINAL_PHASE else r_level
+            level = 0.85
+            if held and phase in post.CYCLE_START[:4]:
+                level = held[index][post.CYCLE_START.index(phase)]
             for moment in (begin + 1e-9, begin + post.PHASE_S - 1e-9):
                 times.append(moment)
                 colr.append(1.3)
                 cols.append(1.3 - difference)
                 r.append(residue)
+                p.append(level)
     time = np.array([0.0] + times)
     def pad(values, first):
         return np.array([first] + values)
-    waves = {"time": time, "colr": pad(colr, 1.3), "cols": pad(cols, 1.3), "r": pad(r, r_level)}
+    waves = {"time": time, "colr": pad(colr, 1.3), "cols": pad(cols, 1.3), "r": pad(r, r_level), "p": pad(p, 0.85)}
     waves["u"] = np.full_like(time, u_level)
     # Cf's far plate goes to the output from phase 1 of the first conversion on
     far = np.where(time > START + post.PHASE_S, 1.8, 0.0)
@@ -90,6 +95,19 @@ def test_spans_count_only_met_conversions():
     waves = make_waves(vectors, differences, [0.85] * 3)
     values, _ = post.figures(vectors, conversions([0, 38, 0]), waves)
     assert values["input_span_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_settled_extremes_of_p_in_both_orders():
+    vectors = [vector("zero", [0] * 4, [0.0] * 4), vector("a", [15, 0, 0, 0], [0.8, 0, 0, 0]), vector("b", [-15, 0, 0, 0], [0.8, 0, 0, 0])]
+    differences = [[0.0] * 8, [0.8] + [0.0] * 7, [0.8] + [0.0] * 7]
+    # the zero conversion's levels are left out, so its 1.5 V must not show
+    held = [[1.5] * 4, [1.2, 0.9, 0.85, 0.85], [0.5, 0.8, 0.85, 0.85]]
+    for order in (held, [held[0], held[2], held[1]]):
+        values, _ = post.figures(vectors, conversions([0, 30, -30]), make_waves(vectors, differences, [0.85] * 3, held=order))
+        assert values["p_high_v"] == pytest.approx(1.2, abs=1e-6)
+        assert values["p_low_v"] == pytest.approx(0.5, abs=1e-6)
+        assert values["u_high_v"] == pytest.approx(0.9, abs=1e-6)
+        assert values["r_low_v"] == pytest.approx(0.8, abs=1e-6)
 
 
 def test_missing_conversion_line_fails():

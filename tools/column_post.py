@@ -19,7 +19,7 @@ SETTLE_S = 2e-9
 CYCLE_START = [16, 33, 50, 67, 73, 79, 85, 91]
 FINAL_PHASE = 97
 ERROR_LIMIT_LSB = 1.5
-WAVES = ["time", "colr", "cols", "u", "r", "acc_fo", "vdda", "vrefp", "vcm", "vrefn",
+WAVES = ["time", "colr", "cols", "p", "u", "r", "acc_fo", "vdda", "vrefp", "vcm", "vrefn",
          "i_vdda", "i_vrefp", "i_vcm", "i_vrefn"]
 # ngspice's progress output can share a line with the controller's, so a line is searched, not matched
 LINE = re.compile(r"(?<![A-Za-z_])conversion\s+(\d+)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)\s+result\s+(-?\d+)\s+offset\s+(-?\d+)\b")
@@ -35,7 +35,7 @@ class Vector:
     height: int
     force_mid: bool
     coefficients: list
-    pixels: list
+    photocurrents: list
 
 
 @dataclass
@@ -54,7 +54,7 @@ def read_vectors(path):
             try:
                 vectors.append(Vector(row["name"], int(row["height"]), row["force_mid"] == "1",
                                       [int(row[f"c{slot}"]) for slot in range(8)],
-                                      [float(row[f"p{slot}"]) for slot in range(8)]))
+                                      [float(row[f"i{slot}"]) for slot in range(8)]))
             except (KeyError, TypeError, ValueError) as error:
                 raise BenchError(f"{path}: bad vector row {row}: {error}") from None
     if not vectors:
@@ -145,6 +145,7 @@ def figures(vectors, conversions, waves):
     zero_residue = at(waves, "r", phase_end(start, 0, FINAL_PHASE))
     zero_f = unquantized(conversions[0], zero_residue)
     report, met_inputs, met_residues = [], [], []
+    settled = {"p": [], "u": [], "r": []}
     for index, (vector, conversion) in enumerate(zip(vectors, conversions)):
         rows = 2 ** vector.height
         differences = []
@@ -159,6 +160,10 @@ def figures(vectors, conversions, waves):
         for first in CYCLE_START:
             residues.append(at(waves, "u", phase_end(start, index, first + 3)))
             residues.append(at(waves, "r", phase_end(start, index, first + 6)))
+        if index > 0:
+            settled["p"] += [at(waves, "p", phase_end(start, index, first)) for first in CYCLE_START[:4]]
+            settled["u"] += residues[0::2]
+            settled["r"] += residues[1::2]
         report.append((vector.name, conversion.result, target, error, free_error))
         if index > 0 and error <= ERROR_LIMIT_LSB:
             met_inputs += [differences[slot] for slot in range(rows) if vector.coefficients[slot]]
@@ -172,6 +177,9 @@ def figures(vectors, conversions, waves):
         "residue_span_v": (max(met_residues) - min(met_residues)) if met_residues else 0.0,
         "power_uw": 1e6 * mean_power_w(waves, phase_end(start, 1, -1), phase_end(start, len(vectors) - 1, PHASES - 1)),
     }
+    for name, levels in settled.items():
+        values[f"{name}_high_v"] = max(levels)
+        values[f"{name}_low_v"] = min(levels)
     return values, report
 
 
