@@ -14,7 +14,4 @@ XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 p
 * input drain clamp
 XM6 X X VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard Vt diode, off near 0.2 V, sinks the bled current when the input cuts off during slewing
 
-Cw_out OUT VSSA 4f $ estimated wire load
-Cw_x X VSSA 2f $ estimated wire load
-Cw_y Y VSSA 2f $ estimated wire load
 .ends col_amp

@@ -74,9 +74,4 @@ XMD2 ORB OR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMB3 OUT OYB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the line to the controller
 XMB4 OUT OYB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the line to the controller
 
-* estimated wire loads
-CWX X VSSA 2f
-CWA A VSSA 3f
-CWB B VSSA 3f
-CWT T VSSA 2f
 .ends col_comp

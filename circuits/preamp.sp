@@ -10,6 +10,4 @@ XMPE Y ENB S VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * input device
 XMN1 Y X VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps X and Y near 0.6 V at 1.62 V, long L for gain
 
-* estimated wire load
-CWY Y VSSA 2f
 .ends col_preamp

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# Draws the adder, its amplifier, the preamplifier and the comparator as sky130 leaf cells
+import argparse
+import math
+import os
+import re
+
+import klayout.db as db
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
+}
+
+CELLS = {
+    "col_preamp": "circuits/preamp.sp",
+    "col_comp": "circuits/comparator.sp",
+    "col_amp": "circuits/amplifier.sp",
+    "col_adder": "circuits/adder.sp",
+}
+
+# capacitor order in the row, dummies as None
+CAP_ORDER = {
+    "col_comp": [None, "XCA1", "XCB1", "XCT", "XCB2", "XCA2", None, "XCR", "XCY"],
+    "col_adder": ["XC2A", "XC1", "XC2B"],
+}
+
+GRID = 0.005
+FINGER_MAX = 16.0
+CONTACT_ROW = 0.33
+STRIP = 0.32
+TRACK_PITCH = 0.6
+TAP_EVERY = 20.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def read_subckt(path, name):
+    ports, devices, inside = [], [], False
+    with open(path) as handle:
+        lines = [line.split("$")[0].rstrip() for line in handle]
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            params = dict(word.lower().split("=") for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            devices.append({"name": words[0], "model": plain[-1], "nodes": plain[:-1],
+                            "w": float(params["w"]), "l": float(params["l"])})
+    return ports, devices
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {key: layout.layer(*value) for key, value in LAYER.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["met2_label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def merge(self, layer, close=0.0):
+        shapes = self.cell.shapes(self.index[layer])
+        region = db.Region(shapes)
+        step = int(round(close / self.layout.dbu))
+        if step:
+            region = region.sized(step).sized(-step)
+        shapes.clear()
+        shapes.insert(region.merged())
+
+
+def fingers_of(device):
+    return max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
+
+
+def footprint(device):
+    fingers = fingers_of(device)
+    return 1.35 + fingers * device["l"] + (fingers + 1) * CONTACT_ROW
+
+
+def contact_column(draw, x, y1, y2, on_tap=False):
+    """Licon, li, mcon and a met1 strip over a source, drain or tap column."""
+    count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.36) + 1)
+    span = (count - 1) * 0.36
+    start = (y1 + y2) / 2 - span / 2
+    for k in range(count):
+        y = start + k * 0.36
+        draw.square("licon", x, y, 0.17)
+        draw.square("mcon", x, y, 0.17)
+    draw.box("li", x - 0.115, start - 0.165, x + 0.115, start + span + 0.165)
+    return start - 0.145
+
+
+class Cell:
+    def __init__(self, name, root):
+        self.name = name
+        self.ports, self.devices = read_subckt(os.path.join(root, CELLS[name]), name)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.draw = Drawing(self.layout, self.layout.create_cell(name))
+        self.stubs = []      # (net, x, y_low, layer) strips that end on a track
+        self.cursor = 0.0
+
+    # devices in one row, NMOS left, PMOS right in one n-well
+    def mos(self):
+        return [d for d in self.devices if "fet" in d["model"]]
+
+    def caps(self):
+        return [d for d in self.devices if "cap_mim" in d["model"]]
+
+    def place_tap(self, kind, height):
+        draw = self.draw
+        x = self.cursor + 0.5
+        draw.box("tap", x - 0.235, 0, x + 0.235, height)
+        draw.box("psdm" if kind == "p" else "nsdm", x - 0.36, -0.125, x + 0.36, height + 0.125)
+        low = contact_column(draw, x, 0, height, on_tap=True)
+        net = "VSSA" if kind == "p" else "VDDA"
+        self.stubs.append((net, x, low, "met1"))
+        self.cursor = x + 0.235 + 0.6
+        return x
+
+    def place_mos(self, device):
+        draw = self.draw
+        drain, gate, source, bulk = device["nodes"]
+        fingers = fingers_of(device)
+        width = snap(device["w"] / fingers)
+        length = device["l"]
+        pmos = "pfet" in device["model"]
+
+        # gate strip, then diffusion
+        gate_x = self.cursor + 0.3
+        left = gate_x + 0.55
+        right = left + fingers * length + (fingers + 1) * CONTACT_ROW
+        draw.box("diff", left, 0, right, width)
+        draw.box("psdm" if pmos else "nsdm", left - 0.125, -0.125, right + 0.125, width + 0.125)
+        if "lvt" in device["model"]:
+            draw.box("lvtn", left - 0.18, -0.2, right + 0.18, width + 0.2)
+
+        # fingers joined by a poly bar below the diffusion
+        bar_top = -0.13
+        bar_low = bar_top - 0.37
+        for k in range(fingers):
+            x = left + CONTACT_ROW + k * (length + CONTACT_ROW)
+            draw.box("poly", x, bar_low, x + length, width + 0.13)
+        draw.box("poly", gate_x - 0.185, bar_low, right - CONTACT_ROW, bar_top)
+        gate_y = (bar_low + bar_top) / 2
+        draw.square("licon", gate_x, gate_y, 0.17)
+        draw.square("npc", gate_x, gate_y, 0.37)
+        draw.square("li", gate_x, gate_y, 0.33)
+        draw.square("mcon", gate_x, gate_y, 0.17)
+        self.stubs.append((gate, gate_x, gate_y - 0.145, "met1"))
+
+        # source and drain columns alternate
+        for k in range(fingers + 1):
+            x = left + CONTACT_ROW / 2 + k * (length + CONTACT_ROW)
+            low = contact_column(self.draw, x, 0, width)
+            self.stubs.append((source if k % 2 == 0 else drain, x, low, "met1"))
+        self.cursor = right + 0.5
+        return left, right, width, pmos
+
+    def draw_row(self):
+        devices = self.mos()
+        nmos = [d for d in devices if "nfet" in d["model"]]
+        pmos = [d for d in devices if "pfet" in d["model"]]
+        for device in nmos:
+            assert device["nodes"][3] == "VSSA", device["name"]
+        for device in pmos:
+            assert device["nodes"][3] == "VDDA", device["name"]
+        height = max(snap(d["w"] / fingers_of(d)) for d in devices)
+        height = max(height, 1.0)
+
+        # substrate taps at both ends and between every few devices
+        self.place_tap("p", height)
+        since = 0.0
+        for device in nmos:
+            if since and since + footprint(device) > TAP_EVERY:
+                self.place_tap("p", height)
+                since = 0.0
+            since += footprint(device)
+            self.place_mos(device)
+        self.place_tap("p", height)
+
+        # one n-well for every PMOS, with its own taps
+        self.cursor += 1.0
+        well_left = self.cursor
+        self.cursor += 0.2
+        self.place_tap("n", height)
+        since = 0.0
+        for device in pmos:
+            if since and since + footprint(device) > TAP_EVERY:
+                self.place_tap("n", height)
+                since = 0.0
+            since += footprint(device)
+            self.place_mos(device)
+        self.place_tap("n", height)
+        if pmos:
+            self.draw.box("nwell", well_left, -0.9, self.cursor, height + 0.6)
+        self.row_top = height + 0.6
+        self.row_right = self.cursor
+
+    def draw_caps(self, bottom):
+        order = CAP_ORDER.get(self.name, [d["name"] for d in self.caps()])
+        by_name = {d["name"]: d for d in self.caps()}
+        units = [by_name[name] if name else None for name in order]
+        template = self.caps()[0] if self.caps() else None
+        x = 0.5
+        for unit in units:
+            device = unit or template
+            top_net, bottom_net = device["nodes"] if unit else ("VSSA", "VSSA")
+            width, length = device["w"], device["l"]
+            left, low = x + 0.14, bottom + 0.14
+            draw = self.draw
+            draw.box("capm", left, low, left + width, low + length)
+            draw.box("met3", x, bottom, x + width + 0.28, bottom + length + 0.28)
+
+            # top plate through a via3 array to met4
+            count_x = max(1, int((width - 0.6 - 0.2) / 0.4) + 1)
+            count_y = max(1, int((length - 0.6 - 0.2) / 0.4) + 1)
+            start_x = left + width / 2 - (count_x - 1) * 0.2
+            start_y = low + length / 2 - (count_y - 1) * 0.2
+            for i in range(count_x):
+                for j in range(count_y):
+                    draw.square("via3", start_x + i * 0.4, start_y + j * 0.4, 0.2)
+            draw.box("met4", left + 0.1, low + 0.1, left + width - 0.1, low + length - 0.1)
+
+            # stubs down to the channel
+            bottom_x = x + 0.35
+            top_x = left + width - 0.4
+            draw.box("met3", bottom_x - 0.2, bottom + 0.1, bottom_x + 0.2, bottom + 0.5)
+            self.stubs.append((bottom_net, bottom_x, bottom + 0.3, "met3"))
+            draw.box("met4", top_x - 0.2, low + 0.2, top_x + 0.2, low + 0.6)
+            self.stubs.append((top_net, top_x, low + 0.4, "met4"))
+            x += width + 0.28 + 1.4
+        self.caps_right = x
+
+    def route(self):
+        draw = self.draw
+        nets = []
+        for net in self.ports + [stub[0] for stub in self.stubs]:
+            if net not in nets:
+                nets.append(net)
+        channel = self.row_top + 0.8
+        track_y = {net: channel + k * TRACK_PITCH for k, net in enumerate(nets)}
+        self.channel_top = channel + len(nets) * TRACK_PITCH
+
+        span = {}
+        for net, x, end, layer in self.stubs:
+            y = track_y[net]
+            if layer == "met1":
+                draw.box("met1", x - STRIP / 2, end, x + STRIP / 2, y + 0.16)
+                draw.square("via1", x, y, 0.15)
+            elif layer == "met3":
+                draw.box("met3", x - 0.2, y - 0.2, x + 0.2, end)
+                draw.square("via2", x, y, 0.2)
+                draw.box("met2", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+            else:
+                draw.box("met4", x - 0.2, y - 0.2, x + 0.2, end)
+                draw.square("via3", x, y, 0.2)
+                draw.square("met3", x, y, 0.5)
+                draw.square("via2", x, y, 0.2)
+                draw.box("met2", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+
+        for net in nets:
+            low, high = span[net]
+            y = track_y[net]
+            draw.box("met2", low - 0.2, y - 0.16, high + 0.2, y + 0.16)
+            if net in self.ports:
+                draw.label(net, low, y)
+
+    def build(self):
+        self.draw_row()
+        # caps sit above the channel, so the channel height must be known first
+        nets = set(self.ports) | {n for d in self.devices for n in d["nodes"]}
+        channel_top = self.row_top + 0.8 + (len(nets) + 2) * TRACK_PITCH
+        if self.caps():
+            self.draw_caps(channel_top + 2.0)
+        self.route()
+        for layer in ("nsdm", "psdm", "lvtn", "nwell", "met1", "met2", "met3", "met4", "li", "poly", "diff", "tap"):
+            self.draw.merge(layer)
+        return self.layout
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args()
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    os.makedirs(args.out, exist_ok=True)
+    for name in args.cells:
+        layout = Cell(name, root).build()
+        layout.write(os.path.join(args.out, name + ".gds"))
+        box = layout.top_cell().dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
