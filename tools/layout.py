@@ -26,7 +26,19 @@ CELLS = {
 # capacitor order in the row, dummies as None
 CAP_ORDER = {
     "col_comp": [None, "XCA1", "XCB1", "XCT", "XCB2", "XCA2", None, "XCR", "XCY"],
-    "col_adder": ["XC2A", "XC1", "XC2B"],
+    "col_adder": ["XC2A", "XC2B", None, "XC1"],
+}
+
+# capacitor placed over the start of the row; those before it hang out to the left
+CAP_ANCHOR = {"col_adder": "XC1"}
+
+# High-impedance nets. Their tracks are the lowest in the channel and their devices come first in
+# the row, under the capacitors, so that their strips and tracks stay short and only cross others.
+QUIET = {
+    "col_adder": ["NB2", "SUM"],
+    "col_comp": ["X", "YR"],
+    "col_amp": ["IN"],
+    "col_preamp": ["X"],
 }
 
 GRID = 0.005
@@ -35,6 +47,10 @@ CONTACT_ROW = 0.33
 STRIP = 0.32
 TRACK_PITCH = 0.6
 TAP_EVERY = 20.0
+
+
+# static nets laid between quiet tracks as shields
+SHIELD = {"col_adder": "VCM"}
 
 
 def snap(value):
@@ -136,30 +152,40 @@ class Cell:
         self.cursor = x + 0.235 + 0.6
         return x
 
-    def place_mos(self, device):
+    def place_mos(self, device, height):
         draw = self.draw
         drain, gate, source, bulk = device["nodes"]
+        # the first column of a quiet device takes its quietest net, so that the track of that net
+        # ends before the other column and no strip crosses it
+        quiet = QUIET.get(self.name, [])
+        ranked = [net for net in quiet if net in (drain, source)]
+        if ranked and ranked[0] == drain:
+            drain, source = source, drain
         fingers = fingers_of(device)
         width = snap(device["w"] / fingers)
         length = device["l"]
         pmos = "pfet" in device["model"]
+        # spread the columns of a quiet device apart to cut the coupling between its strips
+        row = 2.0 if set(device["nodes"][:3]) & set(QUIET.get(self.name, [])) else CONTACT_ROW
 
         # gate strip, then diffusion
         gate_x = self.cursor + 0.3
         left = gate_x + 0.55
-        right = left + fingers * length + (fingers + 1) * CONTACT_ROW
-        draw.box("diff", left, 0, right, width)
-        draw.box("psdm" if pmos else "nsdm", left - 0.125, -0.125, right + 0.125, width + 0.125)
+        right = left + fingers * length + (fingers + 1) * row
+        # diffusion at the top of the row, which keeps the strips to the channel short
+        base = height - width
+        draw.box("diff", left, base, right, height)
+        draw.box("psdm" if pmos else "nsdm", left - 0.125, base - 0.125, right + 0.125, height + 0.125)
         if "lvt" in device["model"]:
-            draw.box("lvtn", left - 0.18, -0.2, right + 0.18, width + 0.2)
+            draw.box("lvtn", left - 0.18, base - 0.2, right + 0.18, height + 0.2)
 
         # fingers joined by a poly bar below the diffusion
-        bar_top = -0.13
+        bar_top = base - 0.13
         bar_low = bar_top - 0.37
         for k in range(fingers):
-            x = left + CONTACT_ROW + k * (length + CONTACT_ROW)
-            draw.box("poly", x, bar_low, x + length, width + 0.13)
-        draw.box("poly", gate_x - 0.185, bar_low, right - CONTACT_ROW, bar_top)
+            x = left + row + k * (length + row)
+            draw.box("poly", x, bar_low, x + length, height + 0.13)
+        draw.box("poly", gate_x - 0.185, bar_low, right - row, bar_top)
         gate_y = (bar_low + bar_top) / 2
         draw.square("licon", gate_x, gate_y, 0.17)
         draw.square("npc", gate_x, gate_y, 0.37)
@@ -169,14 +195,16 @@ class Cell:
 
         # source and drain columns alternate
         for k in range(fingers + 1):
-            x = left + CONTACT_ROW / 2 + k * (length + CONTACT_ROW)
-            low = contact_column(self.draw, x, 0, width)
+            x = left + row / 2 + k * (length + row)
+            low = contact_column(self.draw, x, base, height)
             self.stubs.append((source if k % 2 == 0 else drain, x, low, "met1"))
         self.cursor = right + 0.5
         return left, right, width, pmos
 
     def draw_row(self):
-        devices = self.mos()
+        quiet = QUIET.get(self.name, [])
+        rank = {net: k for k, net in enumerate(quiet)}
+        devices = sorted(self.mos(), key=lambda d: min([rank[n] for n in d["nodes"][:3] if n in rank] or [len(quiet)]))
         nmos = [d for d in devices if "nfet" in d["model"]]
         pmos = [d for d in devices if "pfet" in d["model"]]
         for device in nmos:
@@ -194,7 +222,7 @@ class Cell:
                 self.place_tap("p", height)
                 since = 0.0
             since += footprint(device)
-            self.place_mos(device)
+            self.place_mos(device, height)
         self.place_tap("p", height)
 
         # one n-well for every PMOS, with its own taps
@@ -208,7 +236,7 @@ class Cell:
                 self.place_tap("n", height)
                 since = 0.0
             since += footprint(device)
-            self.place_mos(device)
+            self.place_mos(device, height)
         self.place_tap("n", height)
         if pmos:
             self.draw.box("nwell", well_left, -0.9, self.cursor, height + 0.6)
@@ -220,7 +248,9 @@ class Cell:
         by_name = {d["name"]: d for d in self.caps()}
         units = [by_name[name] if name else None for name in order]
         template = self.caps()[0] if self.caps() else None
-        x = 0.5
+        pitch = [(by_name[name] if name else template)["w"] + 0.28 + 1.4 for name in order]
+        anchor = order.index(CAP_ANCHOR[self.name]) if self.name in CAP_ANCHOR else 0
+        x = 0.5 - sum(pitch[:anchor])
         for unit in units:
             device = unit or template
             top_net, bottom_net = device["nodes"] if unit else ("VSSA", "VSSA")
@@ -252,7 +282,13 @@ class Cell:
 
     def route(self):
         draw = self.draw
+        quiet = QUIET.get(self.name, [])
+        shield = SHIELD.get(self.name)
         nets = []
+        for k, net in enumerate(quiet):
+            if k and shield:
+                nets.append(shield)
+            nets.append(net)
         for net in self.ports + [stub[0] for stub in self.stubs]:
             if net not in nets:
                 nets.append(net)
