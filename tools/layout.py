@@ -150,7 +150,6 @@ class Cell:
         net = "VSSA" if kind == "p" else "VDDA"
         self.stubs.append((net, x, low, "met1"))
         self.cursor = x + 0.235 + 0.6
-        return x
 
     def place_mos(self, device, height):
         draw = self.draw
@@ -166,7 +165,7 @@ class Cell:
         length = device["l"]
         pmos = "pfet" in device["model"]
         # spread the columns of a quiet device apart to cut the coupling between its strips
-        row = 2.0 if set(device["nodes"][:3]) & set(QUIET.get(self.name, [])) else CONTACT_ROW
+        row = 2.0 if {drain, source} & set(QUIET.get(self.name, [])) else CONTACT_ROW
 
         # gate strip, then diffusion
         gate_x = self.cursor + 0.3
@@ -198,8 +197,13 @@ class Cell:
             x = left + row / 2 + k * (length + row)
             low = contact_column(self.draw, x, base, height)
             self.stubs.append((source if k % 2 == 0 else drain, x, low, "met1"))
+
+        # grounded met1 over each gate of a quiet device, between its source and drain strips
+        if row > CONTACT_ROW:
+            for k in range(fingers):
+                x = left + row + k * (length + row) + length / 2
+                self.stubs.append(("VSSA", x, base, "met1"))
         self.cursor = right + 0.5
-        return left, right, width, pmos
 
     def draw_row(self):
         quiet = QUIET.get(self.name, [])
