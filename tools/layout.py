@@ -52,6 +52,9 @@ TAP_EVERY = 20.0
 # static nets laid between quiet tracks as shields
 SHIELD = {"col_adder": "VCM"}
 
+# nets that load the amplifier take the tracks just above the quiet ones, which keeps their strips short
+LOADING = {"col_adder": ["A", "C", "OUT"]}
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -293,7 +296,9 @@ class Cell:
             if k and shield:
                 nets.append(shield)
             nets.append(net)
-        for net in self.ports + [stub[0] for stub in self.stubs]:
+        if shield:
+            nets.append("VSSA")
+        for net in LOADING.get(self.name, []) + self.ports + [stub[0] for stub in self.stubs]:
             if net not in nets:
                 nets.append(net)
         channel = self.row_top + 0.8

@@ -70,3 +70,20 @@ devices. Three changes were tried, each on the same six microseconds of the colu
 
 The next step is fewer driver devices (a driver that shares its delay stage between the two gates of
 a transmission gate), which the remaining 20 % needs.
+
+## Layout
+
+**Adder error grew from 1 mV to 30 mV once drawn.** In the first drawing the summing node and the
+floating bottom plate of C2 ran as ordinary tracks through the routing channel, crossed by the strips
+of the switch gates and beside the output. A few femtofarads from SUM to OUT, B and NB2 act as extra
+feedback and transfer capacitors, about 1 % of gain error per femtofarad against the 200 fF unit. The
+quiet nets now take the lowest tracks with a VCM shield between them, their switches sit first in the
+row under C1, with wide contact rows and a grounded strip over each gate, and a grounded dummy unit
+separates C1 from C2. SUM to OUT fell from 2.4 fF to 0.04 fF and the spread of the error over the six
+input sets from 30 mV to 1.7 mV at tt.
+
+**Adder still over its error share after the fix.** The drawn adder adds about 45 fF to A, 50 fF to
+C and 20 fF to OUT, which slows the ph4 settling. At ss_cold a 1.25 V output lands 3.6 mV off the
+other sets, against 0.73 mV allowed. The adder is therefore not signed off as drawn, and its schematic
+keeps the estimated wire loads, which are several times too small. Less wiring on A and C (shorter
+rows, the two halves of each transmission gate side by side) or more amplifier bandwidth is needed.
