@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 
 import klayout.db as db
 
@@ -11,7 +10,7 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16),
+    "via1": (68, 44), "met2": (69, 20), "met2_label": (69, 5),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44),
 }
@@ -47,7 +46,6 @@ CONTACT_ROW = 0.33
 STRIP = 0.32
 TRACK_PITCH = 0.6
 TAP_EVERY = 20.0
-
 
 # static nets laid between quiet tracks as shields
 SHIELD = {"col_adder": "VCM"}
@@ -95,14 +93,11 @@ class Drawing:
     def label(self, text, x, y):
         self.cell.shapes(self.index["met2_label"]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def merge(self, layer, close=0.0):
+    def merge(self, layer):
         shapes = self.cell.shapes(self.index[layer])
-        region = db.Region(shapes)
-        step = int(round(close / self.layout.dbu))
-        if step:
-            region = region.sized(step).sized(-step)
+        region = db.Region(shapes).merged()
         shapes.clear()
-        shapes.insert(region.merged())
+        shapes.insert(region)
 
 
 def fingers_of(device):
@@ -114,8 +109,8 @@ def footprint(device):
     return 1.35 + fingers * device["l"] + (fingers + 1) * CONTACT_ROW
 
 
-def contact_column(draw, x, y1, y2, on_tap=False):
-    """Licon, li, mcon and a met1 strip over a source, drain or tap column."""
+def contact_column(draw, x, y1, y2):
+    """Licon, li and mcon over a source, drain or tap column; returns where its met1 strip starts."""
     count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.36) + 1)
     span = (count - 1) * 0.36
     start = (y1 + y2) / 2 - span / 2
@@ -137,7 +132,6 @@ class Cell:
         self.stubs = []      # (net, x, y_low, layer) strips that end on a track
         self.cursor = 0.0
 
-    # devices in one row, NMOS left, PMOS right in one n-well
     def mos(self):
         return [d for d in self.devices if "fet" in d["model"]]
 
@@ -149,7 +143,7 @@ class Cell:
         x = self.cursor + 0.5
         draw.box("tap", x - 0.235, 0, x + 0.235, height)
         draw.box("psdm" if kind == "p" else "nsdm", x - 0.36, -0.125, x + 0.36, height + 0.125)
-        low = contact_column(draw, x, 0, height, on_tap=True)
+        low = contact_column(draw, x, 0, height)
         net = "VSSA" if kind == "p" else "VDDA"
         self.stubs.append((net, x, low, "met1"))
         self.cursor = x + 0.235 + 0.6
@@ -168,7 +162,7 @@ class Cell:
         length = device["l"]
         pmos = "pfet" in device["model"]
         # spread the columns of a quiet device apart to cut the coupling between its strips
-        row = 2.0 if {drain, source} & set(QUIET.get(self.name, [])) else CONTACT_ROW
+        row = 2.0 if ranked else CONTACT_ROW
 
         # gate strip, then diffusion
         gate_x = self.cursor + 0.3
@@ -208,6 +202,7 @@ class Cell:
                 self.stubs.append(("VSSA", x, base, "met1"))
         self.cursor = right + 0.5
 
+    # devices in one row, NMOS left, PMOS right in one n-well
     def draw_row(self):
         quiet = QUIET.get(self.name, [])
         rank = {net: k for k, net in enumerate(quiet)}
@@ -248,7 +243,6 @@ class Cell:
         if pmos:
             self.draw.box("nwell", well_left, -0.9, self.cursor, height + 0.6)
         self.row_top = height + 0.6
-        self.row_right = self.cursor
 
     def draw_caps(self, bottom):
         order = CAP_ORDER.get(self.name, [d["name"] for d in self.caps()])
@@ -285,7 +279,6 @@ class Cell:
             draw.box("met4", top_x - 0.2, low + 0.2, top_x + 0.2, low + 0.6)
             self.stubs.append((top_net, top_x, low + 0.4, "met4"))
             x += width + 0.28 + 1.4
-        self.caps_right = x
 
     def route(self):
         draw = self.draw
@@ -303,7 +296,6 @@ class Cell:
                 nets.append(net)
         channel = self.row_top + 0.8
         track_y = {net: channel + k * TRACK_PITCH for k, net in enumerate(nets)}
-        self.channel_top = channel + len(nets) * TRACK_PITCH
 
         span = {}
         for net, x, end, layer in self.stubs:
