@@ -113,3 +113,79 @@ here as stated.
        cycle 1 alone. The +/-15/16 sums are converted without it.
      - column bench, vectors ``forced_positive``, ``forced_negative``, ``full_positive`` and
        ``full_negative``
+
+The first column, converting at all three corners on schematics, was reviewed again by reading its
+netlists, benches and waveforms. The findings below come from that review. N6, N7 and N9 concern
+the real-number model and the controller's own bench, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The bench pixel had no photodiode. Ideal sources drove its memories through 10 kOhm, so the
+       reset and shutter charge and the memory kT/C of a real pixel never reached the lines.
+     - serious
+     - Each bench pixel has a kit n+/p-well photodiode with a photocurrent source, a reset switch and
+       two shutter switches into its reset and signal memories, ahead of the native followers. The
+       vectors give photocurrents, and a global-shutter exposure in phases 70 to 81 of the conversion
+       before fills the memories.
+     - column benches, delivered COLR - COLS measured on the lines (rows input_range, error);
+       pixel_response bench for the photocurrent scale at each corner
+   * - N2
+     - At ss_cold the full-scale sum put the accumulator output at 1.26 V and the forced vectors held
+       the adder outputs near 1.27 and 1.29 V, above the 1.25 V where amp_ac showed its gain. A
+       full-scale sum came out 1.22 LSB low before rounding.
+     - serious
+     - Every amplifier is designed for its gain over VCM +/- 0.44 V at every corner. The column
+       benches save P beside u and r and print their settled extremes, and amp_ac measures at
+       0.41 and 1.29 V.
+     - amp_ac (rows amp_dc_gain, amp_phase_margin); figures p_high_v to r_low_v and
+       error_unquantized_lsb of the column benches
+   * - N3
+     - CI used 183 CPU-minutes, and a two-core machine would need about 95 minutes before the layout
+       and the model were added.
+     - serious
+     - The loops bench gets DC ties (N4), the switch drivers lose devices, and the vectors are split
+       over the benches column, column_full and column_random, which run side by side.
+     - CPU and wall time printed by the CI script; conversion_cpu_s of the column benches
+   * - N4
+     - Every loops run reached its operating point only through ngspice's transient fallback.
+     - moderate
+     - DC ties for every floating plate in the static switch settings.
+     - loops bench log
+   * - N5
+     - The accumulator at H = 8 in phi2 had 60.8 degrees at ss_cold and 105 C.
+     - moderate
+     - Designed for 65 degrees at every corner and crossing.
+     - loops (row stability), amp_ac (row amp_phase_margin)
+   * - N6
+     - Noise in the model turns offset_calibrated and the agreement into noise tails.
+     - serious
+     - The calibrated offset is the mean of 64 conversions per mismatch sample, and the agreement
+       runs the model with its noise off.
+     - not built yet (model)
+   * - N7
+     - The height-change case of the controller's bench cannot fail without a height-dependent
+       offset in its model.
+     - serious
+     - The controller's bench gives its model a height-dependent test offset.
+     - not built yet (controller bench)
+   * - N8
+     - The raw offset moved from 6 LSB at ss_cold to 15 LSB at ff_hot, so a calibration taken cold
+       left several LSB after a warm-up.
+     - serious
+     - The adders' summing-node switch charge is cut at its source, and a bench of the project's own
+       converts a zero-weighted input at -40, 27 and 105 C.
+     - drift bench (project row offset_drift)
+   * - N9
+     - A fault aimed at offset_calibrated would rerun 16 transistor conversions a corner and would
+       rarely be caught.
+     - moderate
+     - The model-moving fault aims at inl.
+     - not built yet (model)
