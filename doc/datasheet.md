@@ -66,6 +66,33 @@ on VCM, so the first conversion after reset starts from a settled state.
 | comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF, stored auto-zero reference for the latch, StrongARM latch with PMOS input |
 | drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers: summing-node switches open within 0.6 ns and close after 3.6 ns, plate switches open after 2.3 ns and close after 4.4 ns (tt) |
 
+## Bench pixel
+
+The benches read the column through a model of the pixel array, eight rows of one column, after the
+dual-memory pixel of the first reference (section VI-A). Each pixel has a kit n+/p-well photodiode
+(4 x 4 um, 15 fF at 1 V) with an ideal photocurrent source, a reset switch to 1.35 V, two shutter
+switches into a reset memory and a signal memory of 50 fF each, and two native 3.3 V followers with
+row selects onto the lines COLR and COLS. The pixel runs from a 3.3 V supply of its own, and its
+power is not counted.
+
+The exposure is a global shutter that fills the memories of every row before each conversion. It
+takes phases 70 to 81 of the conversion before, after the last bit plane, when no row is read.
+
+| Step | Time from the window start |
+|---|---|
+| both shutters and the reset closed, memories and diode at 1.35 V | 0 |
+| reset shutter opens, the reset memory holds | 0.4 us |
+| diode reset opens, exposure starts on diode and signal memory | 0.5 us |
+| signal shutter opens, the signal memory holds | 2.0 us |
+| diode reset closes again until the next window | 2.1 us |
+
+The memories are fixed 50 fF capacitors rather than kit MIM capacitors. A MIM memory moved the line
+difference for one photocurrent by 13 % between ss_cold and ff_hot with its capacitor corner, which
+pushed the full-scale sums past the output range at ff_hot. With fixed memories the pixel_response
+bench gives 19.5 to 20.0 mV of line difference per nA at all three corners (0.79, 0.80 and 0.82 V at
+40 nA at ss_cold, tt and ff_hot). The vectors give photocurrents in nA (tests/cases), and the column
+benches measure the delivered difference on the lines.
+
 ## Results
 
 The figures come from the CI run of commit 04f416c (`signoff run signoff/column.toml` on a clean

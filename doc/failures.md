@@ -56,6 +56,11 @@ have a bias branch of their own (VBPC).
 
 **False operating point in the loop benches.** Where the summing node has no DC path (C2 or Cf in feedback), an unbounded DC servo converged with the amplifier gate at -12 V, and an unservoed node floated. A bounded servo behind a 1e12 H choke holds the output at the level under test.
 
+**Bench pixel swing moved with the capacitor corner.** With kit MIM memories, 40 nA of photocurrent
+gave 0.68 V of line difference at ss_cold and 0.88 V at ff_hot. A photocurrent that reaches 0.8 V at
+ss_cold would have driven the full-scale sums past 127 LSB and the forced residues past the output
+range at ff_hot. The memories are now fixed 50 fF capacitors, and the spread is 0.79 to 0.82 V.
+
 ## Simulation time
 
 **A conversion takes about 147 CPU-seconds at tt, against a goal of 120.** The column has about 500
