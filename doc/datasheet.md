@@ -89,8 +89,8 @@ takes phases 70 to 81 of the conversion before, after the last bit plane, when n
 The memories are fixed 50 fF capacitors rather than kit MIM capacitors. A MIM memory moved the line
 difference for one photocurrent by 13 % between ss_cold and ff_hot with its capacitor corner, which
 pushed the full-scale sums past the output range at ff_hot. With fixed memories the pixel_response
-bench gives 19.5 to 20.0 mV of line difference per nA at all three corners (0.79, 0.80 and 0.82 V at
-40 nA at ss_cold, tt and ff_hot). The vectors give photocurrents in nA (tests/cases), and the column
+bench gives 0.79, 0.80 and 0.82 V of line difference for 40 nA at ss_cold, tt and ff_hot, and 10 to
+14 mV for a dark pixel. The vectors give photocurrents in nA (tests/cases), and the column
 benches measure the delivered difference on the lines.
 
 ## Results
