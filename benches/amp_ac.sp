@@ -118,7 +118,7 @@ foreach ph 1 2 3 4
     alterparam on_b=1
     alterparam on_co=1
     alterparam servo=1
-    set levels = ( 0.45 0.85 1.25 )
+    set levels = ( 0.41 0.85 1.29 )
   end
   if $ph = 3
     alterparam on_i3=1
@@ -130,7 +130,7 @@ foreach ph 1 2 3 4
     alterparam on_b=1
     alterparam on_cz=1
     alterparam servo=1
-    set levels = ( 0.45 0.85 1.25 )
+    set levels = ( 0.41 0.85 1.29 )
   end
   let gain_phase = 1000
   let pm_phase = 1000

@@ -3,8 +3,8 @@
 .subckt col_bias VDDA VSSA VBP VBCP VBCN VBN VBPC
 
 * beta multiplier
-XP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit at the density of the amplifier sources so the mirror tracks
-XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit
+XP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit at the density of the amplifier sources so the mirror tracks
+XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit, 2 uA at 1/32 uA per square, low enough for 0.19 V of headroom
 XN1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, long against channel-length modulation
 XN2A VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, four make K = 4
 XN2B VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
@@ -19,14 +19,14 @@ XS2 ST VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XS3 VBP ST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt so it leaks little into VBP when off
 
 * NMOS cascode gate
-XC1 VBCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PMOS unit
-XC2 VBCN VBCN MN VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense copy of the cascode, sets about 0.2 V on the input drain
+XC1 VBCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit
+XC2 VBCN VBCN MN VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the cascode at ten times its density, sets 0.12 V on the input drain at -40 C and 0.21 V at 105 C
 XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ triode device under XC2
 
 * PMOS cascode gate
 XC4 VBCP VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
-XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same type, length and density as the amplifier cascode
-XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ runs denser than XC5, and the difference leaves 0.17 to 0.25 V across the amplifier source
+XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same type and length as the amplifier cascode, about four times its density
+XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode drop that leaves 0.13 to 0.23 V across the amplifier source and splits 0.33 V between source and cascode at 1.29 V out on 1.62 V
 
 * comparator preamplifier gate, a branch of its own
 * A preamplifier in compare mode rails its output and moves the gate charge of its PMOS loads.
