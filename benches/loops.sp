@@ -9,19 +9,33 @@ loops: accumulator and comparator preamplifier loops, broken at the summing node
 
 * one accumulator with its amplifier, loop broken between SUM (return) and IN (amplifier)
 * Tian's double injection: a series source for the voltage run, a shunt source for the current run.
-.subckt accum_loop VDDA VCM COLR COLS R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B load=50f servo=0 level=0.85
+.subckt accum_loop VDDA VCM COLR COLS R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B load=50f servo=0 level=0.85 tie_near=0 tie_cs=0
 XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XACC VDDA 0 VCM COLR COLS RET OUT R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B col_accum
 XAMP VDDA 0 VBP VBCP VBCN IN OUT col_amp
 VINJ RET IN DC 0 AC {inject_v}
 IINJ 0 IN DC 0 AC {inject_i}
-* DC servo where the summing node has no DC path, open above a few hertz
-* It holds the output at the level under test and is bounded, so it can't find a false operating point.
-LSERVO IN SERVO 1e12
+* DC servo where the summing node has no DC path, open below 10 Hz
+* It holds the output within 1 mV of the level under test and is bounded, so it can't find a false
+* operating point. The nodeset on OUT lets Newton converge without gmin stepping. With a 1e12 H
+* choke this steep servo still closed its own loop near 10 Hz and turned the phase by 360 degrees.
+LSERVO IN SERVO 1e15
 RSERVO SERVO SERVODRIVE {servo > 0.5 ? 1 : 1e15}
-ESERVO SERVODRIVE 0 vol='0.35 + 0.4/(1 + exp(-100*(V(OUT) - level)))'
+ESERVO SERVODRIVE 0 vol='0.35 + 0.4/(1 + exp(-1000*(V(OUT) - level)))'
 * next stage: adder A's C1 and two comparator inputs while P is held, wiring otherwise
 CLOAD OUT 0 {load}
+
+* DC ties of the plates that float in phi1 (Cf near plates) and in hold (both plates of Cs)
+* Without them the operating point comes only from ngspice's transient fallback, in which the
+* 1e12 H servo choke never conducts and the output misses its level. Each tie is open above a
+* few hertz and reaches an inner net of the accumulator by its hierarchical name.
+LNEAR xacc.near NEARTIE 1e12
+RNEAR NEARTIE VCM {tie_near > 0.5 ? 1 : 1e15}
+LPLATE xacc.a PLATETIE 1e12
+RPLATE PLATETIE VCM {tie_cs > 0.5 ? 1 : 1e15}
+LTOP xacc.top TOPTIE 1e12
+RTOP TOPTIE VCM {tie_cs > 0.5 ? 1 : 1e15}
+.nodeset v(in)=0.5 v(out)={level}
 .ends accum_loop
 
 * one comparator preamplifier in auto-zero, loop broken between X (return) and the preamplifier input
@@ -56,45 +70,70 @@ CIN IN 0 200f
 XCU VDDA VCM REFP IN HI 0 comp_loop
 XCL VDDA VCM REFN IN HI 0 comp_loop
 
-* phi1: unity feedback, Cf near plates floating, far plates on VCM, Cs on COLR
-XL10 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 0 HI 0 HI 0 HI accum_loop load=50f
-XL11 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 0 HI 0 HI accum_loop load=50f
-XL12 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 0 HI accum_loop load=50f
-XL13 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 HI 0 accum_loop load=50f
+* phi1: unity feedback, Cf near plates tied to VCM for DC only, far plates on VCM, Cs on COLR
+XL10 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 0 HI 0 HI 0 HI accum_loop load=50f tie_near=1
+XL11 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 0 HI 0 HI accum_loop load=50f tie_near=1
+XL12 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 0 HI accum_loop load=50f tie_near=1
+XL13 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 HI 0 accum_loop load=50f tie_near=1
 * phi2: Cf in feedback, Cs on COLS
-XL200 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.45
+XL200 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
 XL201 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
-XL202 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=1.25
-XL210 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.45
+XL202 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
+XL210 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
 XL211 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
-XL212 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=1.25
-XL220 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.45
+XL212 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
+XL220 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.41
 XL221 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.85
-XL222 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=1.25
-XL230 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.45
+XL222 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=1.29
+XL230 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.41
 XL231 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.85
-XL232 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=1.25
-* hold: Cf in feedback, Cs floating, P loaded by adder A and both comparators
-XL300 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.45
-XL301 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.85
-XL302 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=1.25
-XL310 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.45
-XL311 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.85
-XL312 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=1.25
-XL320 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.45
-XL321 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.85
-XL322 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=1.25
-XL330 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.45
-XL331 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.85
-XL332 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=1.25
+XL232 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=1.29
+* hold: Cf in feedback, Cs plates tied to VCM for DC only, P loaded by adder A and both comparators
+XL300 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL301 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL302 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL310 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL311 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL312 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL320 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL321 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL322 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL330 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL331 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL332 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=1.29 tie_cs=1
 
 .control
 set num_threads=1
-option sparse
+* Sparse 1.3 fails on the 1e12 H chokes and falls back to a transient operating point.
+option klu
+
+* servoed outputs at their levels
+* A servo that can't reach its level leaves the loop at another output, so a miss fails the row.
+op
+let missed = 0
+foreach ph 2 3
+  foreach h 0 1 2 3
+    let n = 0
+    foreach level 0.41 0.85 1.29
+      set loop = xl{$ph}{$h}$&n
+      let out = v({$loop}.out)
+      echo "output_$loop = $&out"
+      if abs(out - $level) > 0.005
+        echo "$loop misses its $level V level"
+        let missed = missed + 1
+      end
+      let n = n + 1
+    end
+  end
+end
+set missed = $&missed
+
 ac dec 40 10 10G
-alterparam inject_v=0
-alterparam inject_i=1
-reset
+* current injection by alter, because a reset sent the second operating point to the transient fallback
+foreach loop xcu xcl xl10 xl11 xl12 xl13 xl200 xl201 xl202 xl210 xl211 xl212 xl220 xl221 xl222 xl230 xl231 xl232 xl300 xl301 xl302 xl310 xl311 xl312 xl320 xl321 xl322 xl330 xl331 xl332
+  alter @v.{$loop}.vinj[acmag] = 0
+  alter @i.{$loop}.iinj[acmag] = 1
+end
 ac dec 40 10 10G
 let worst = 180
 foreach loop xcu xcl xl10 xl11 xl12 xl13 xl200 xl201 xl202 xl210 xl211 xl212 xl220 xl221 xl222 xl230 xl231 xl232 xl300 xl301 xl302 xl310 xl311 xl312 xl320 xl321 xl322 xl330 xl331 xl332
@@ -106,9 +145,14 @@ foreach loop xcu xcl xl10 xl11 xl12 xl13 xl200 xl201 xl202 xl210 xl211 xl212 xl2
   let phase = 180/pi*cph(loopgain)
   let dcgain = gain[0]
   if dcgain > 0
+    * a measure that finds no crossing keeps its old value, so start from a zero margin
+    let lag = -180
     meas ac crossing when gain=0 fall=1
     meas ac lag find phase when gain=0 fall=1
     let margin = 180 + lag
+    if margin > 180
+      let margin = margin - 360
+    end
   else
     let margin = 180
   end
@@ -117,6 +161,9 @@ foreach loop xcu xcl xl10 xl11 xl12 xl13 xl200 xl201 xl202 xl210 xl211 xl212 xl2
   if margin < worst
     let worst = margin
   end
+end
+if $missed > 0
+  let worst = 0
 end
 echo "phase_margin_deg = $&worst"
 .endc

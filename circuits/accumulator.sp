@@ -19,14 +19,15 @@ XMZN A Z VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 XMZP A ZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unity feedback
-* Summing node near 0.5 V, so a small low-Vt NMOS alone conducts at every corner. At minimum width
-* its resistance cost 7 degrees of phase margin at ss_cold.
-XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Summing node near 0.5 V, so a low-Vt NMOS alone conducts at every corner. Its resistance and the
+* summing-node capacitance form the second pole of phi1, and at 1 um the loop had 60 degrees at ff.
+XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Cf near plates to the summing node
-* Minimum size, because the share of its channel charge that stays on Cf when it opens depends on the
-* source behind Cs. At 2 um the column lines and VCM differed by 0.8 mV on P for every slot.
-XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The whole of Cf charges through this switch, so at H = 8 its resistance sets the phase margin of
+* phi2 (54 degrees at 0.42 um, ss and 105 C). The share of its channel charge that stays on Cf
+* depends on the source behind Cs, which no longer varies, since a zero bit samples COLR.
+XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cf far plates to the output or to VCM
 XMFON FAR FO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,7 +69,7 @@ XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * output compensation
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
 * load its phase margin there is about 52 degrees.
-XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF
+XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF, and no more, because the output slews up by 0.7 V in every phi2
 
 * estimated wire loads
 CWA A VSSA 8f

@@ -4,12 +4,12 @@
 
 * input and NMOS cascode
 XM1 X IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low Vt puts the summing node near 0.5 V, wide for weak inversion, wider still costs phase margin in unity feedback
-XM2 OUT VBCN X VSSA sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, keeps 0.19 V at 0.41 V out and 105 C
+XM2 OUT VBCN X VSSA sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, keeps 0.19 V at 0.41 V out and 105 C, wider loads X and costs 4 degrees
 
 * PMOS cascode and current sources
-XM3 OUT VBCP Y VDDA sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ low Vt in weak inversion, long for its output resistance at 0.13 V across it (1.29 V out on 1.62 V)
-XM4 Y VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 2.5 bias units for 5 uA, weak inversion keeps it saturated with 0.13 V across it at -40 C
-XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 5 uA bled into the input drain, so the load branch runs at half current, short because its drain loads X
+XM3 OUT VBCP Y VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ low Vt in weak inversion, long for its output resistance at 0.13 V across it (1.29 V out on 1.62 V)
+XM4 Y VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ 3.1 bias units for 6.25 uA, the upward slew current of the accumulator, weak inversion keeps it saturated with 0.13 V across it
+XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 3.75 uA bled into the input drain, so the load branch runs at 5/8 of the input current, short because its drain loads X
 
 * input drain clamp
 XM6 X X VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard Vt diode, off near 0.2 V, sinks the bled current when the input cuts off during slewing

@@ -4,7 +4,7 @@
 
 * beta multiplier
 XP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit at the density of the amplifier sources so the mirror tracks
-XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit, 2 uA at 1/32 uA per square, low enough for 0.19 V of headroom
+XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit, 2 uA at 1/32 uA per square keeps the amplifier sources in weak inversion
 XN1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, long against channel-length modulation
 XN2A VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, four make K = 4
 XN2B VBP VBN NR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
@@ -20,7 +20,7 @@ XS3 VBP ST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * NMOS cascode gate
 XC1 VBCN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS unit
-XC2 VBCN VBCN MN VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the cascode at ten times its density, sets 0.12 V on the input drain at -40 C and 0.21 V at 105 C
+XC2 VBCN VBCN MN VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the cascode at about eight times its density, sets 0.11 V on the input drain at -40 C and 0.2 V at 105 C
 XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ triode device under XC2
 
 * PMOS cascode gate
