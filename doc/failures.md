@@ -12,6 +12,10 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **Start-up pull-up out of the model bins.** L = 30 um is outside the PMOS bins (20 um at most), and a 0.42/20 PMOS stops ngspice with a model parameter error at ss. The pull-up is two 1/20 PMOS in series.
 
+**Gain of 60.6 dB at 1.29 V out (ff, 1.62 V, 105 C) and 65 dB at 0.41 V (ff_hot, 105 C).** At the top of the swing the PMOS source and cascode share 0.33 V, and the cascode gate generator left the cascode 0.07 to 0.1 V, below its saturation voltage. At the bottom the input drain X rose to 0.26 V at 105 C, so the NMOS cascode kept only 0.15 V. The bias PMOS units are now 64/4, so the amplifier sources run at half the density, the PMOS cascode is 360/2, the cascode gate generator leaves 0.13 to 0.23 V across the source, and XC2 at a lower density holds X at 0.11 to 0.2 V. A 30 um input raises gm in weak inversion. The worst gain over 0.41 to 1.29 V is now about 66.6 dB in the adder, at ff, 1.62 V and 105 C, and 69.5 dB or more at the locked corners.
+
+**Phase margin in unity feedback fell to 58 degrees.** A 240/4 bleed source and a 36 um NMOS cascode loaded X, whose pole then came close to the crossover. The bleed source is now 60/2, the same W/L with a quarter of the drain, and the cascode stays at 24 um, which is worth 4 degrees.
+
 ## Accumulator
 
 **Gain 5 % high on a full-scale bit plane.** Cs was wired straight to the summing node. After the last active slot the input plate switch opened while Cf was still in feedback, and its signal-dependent charge (7.7 mV on P at 0.59 V) went onto Cf. A switch (acc_t) now connects Cs to the summing node in active slots only, and its driver opens it before the plate switches.
@@ -29,6 +33,10 @@ size (0.4 mV a slot), and a zero bit now samples COLR in both phases, which left
 which moves the channel charge of its PMOS loads. They shared VBP with the three amplifiers, whose
 summing nodes moved by 3 to 4 mV, so adder B sampled u 13 mV low in some cycles. The preamplifiers now
 have a bias branch of their own (VBPC).
+
+**Full-scale plane 22 mV short at ss_cold.** In every phi2 P slews up by as much as 0.7 V from the summing-node level, on the load-branch current of the amplifier alone (3.8 uA at ss and -40 C). Cs leaves the summing node (acc_t) before P arrives, so the rest of its charge is lost. The accumulator bench at ss_cold read 6.5 LSB of gain error. The load branch now carries 5/8 of the amplifier current (6.25 uA at tt), and the error is 3.0 LSB. A 450 fF output capacitor for phase margin made it far worse (1.2 to 1.7 LSB already at tt), so it stays at 300 fF. This is still open.
+
+**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide (67.5 degrees or more at every corner and crossing). The feedback switch of phi1 is 3 um for the same reason.
 
 ## Comparators and drivers
 
@@ -55,6 +63,10 @@ have a bias branch of their own (VBPC).
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.
 
 **False operating point in the loop benches.** Where the summing node has no DC path (C2 or Cf in feedback), an unbounded DC servo converged with the amplifier gate at -12 V, and an unservoed node floated. A bounded servo behind a 1e12 H choke holds the output at the level under test.
+
+**Loops bench reached every operating point through the transient fallback.** The Cf near plates float in phi1 and both plates of Cs in hold, Sparse 1.3 failed on the 1e12 H chokes, and a `reset` between the two injections started the second operating point from scratch. The transient fallback never lets current through a 1e12 H choke, so the servoed outputs sat 20 to 50 mV off their levels. The floating plates are now tied to VCM through chokes, reached by hierarchical names, the bench uses KLU, nodesets on the amplifier input and output let Newton converge, and the current injection is set by `alter`. A run takes about 80 s in place of 4.5 minutes. At -40 C and at ss the operating point still needs dynamic gmin stepping, which converges.
+
+**Loop phase turned by 360 degrees.** With its slope raised to hold the output within 1 mV, the servo closed its own loop near 10 Hz through the 1e12 H choke and shifted the unwrapped phase at crossover. Its choke is now 1e15 H, and a margin above 180 degrees is folded back.
 
 ## Simulation time
 
