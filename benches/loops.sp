@@ -17,7 +17,7 @@ VINJ RET IN DC 0 AC {inject_v}
 IINJ 0 IN DC 0 AC {inject_i}
 * DC servo where the summing node has no DC path, open below 10 Hz
 * It holds the output within 1 mV of the level under test and is bounded, so it can't find a false
-* operating point. The nodeset on OUT lets Newton converge without gmin stepping. With a 1e12 H
+* operating point. The nodesets let Newton converge without gmin stepping. With a 1e12 H
 * choke this steep servo still closed its own loop near 10 Hz and turned the phase by 360 degrees.
 LSERVO IN SERVO 1e15
 RSERVO SERVO SERVODRIVE {servo > 0.5 ? 1 : 1e15}
@@ -27,7 +27,7 @@ CLOAD OUT 0 {load}
 
 * DC ties of the plates that float in phi1 (Cf near plates) and in hold (both plates of Cs)
 * Without them the operating point comes only from ngspice's transient fallback, in which the
-* 1e12 H servo choke never conducts and the output misses its level. Each tie is open above a
+* servo choke never conducts and the output misses its level. Each tie is open above a
 * few hertz and reaches an inner net of the accumulator by its hierarchical name.
 LNEAR xacc.near NEARTIE 1e12
 RNEAR NEARTIE VCM {tie_near > 0.5 ? 1 : 1e15}
@@ -35,7 +35,7 @@ LPLATE xacc.a PLATETIE 1e12
 RPLATE PLATETIE VCM {tie_cs > 0.5 ? 1 : 1e15}
 LTOP xacc.top TOPTIE 1e12
 RTOP TOPTIE VCM {tie_cs > 0.5 ? 1 : 1e15}
-.nodeset v(in)=0.5 v(out)={level}
+.nodeset v(in)=0.55 v(out)={servo > 0.5 ? level : 0.55}
 .ends accum_loop
 
 * one comparator preamplifier in auto-zero, loop broken between X (return) and the preamplifier input
@@ -47,6 +47,8 @@ XCMP VDDA 0 VCM VT SIG SIG SIG RET Y ON ON OFF OFF ON OFF ON OFF ON OFF ON OFF O
 VINJ RET IN DC 0 AC {inject_v}
 IINJ 0 IN DC 0 AC {inject_i}
 COUT OUT 0 10f
+* the latch tail and the preamplifier source are held only by devices that are off or nearly so
+.nodeset v(in)=0.6 v(y)=0.6 v(xpre.s)=1.0 v(xcmp.tail)=0.75 v(xcmp.yr)=0.6
 .ends comp_loop
 
 VDD VDDA 0 {vdd}

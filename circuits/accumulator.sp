@@ -30,8 +30,10 @@ XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6
 XMN NEAR N SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cf far plates to the output or to VCM
-XMFON FAR FO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFOP FAR FOB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* At H = 8 the whole of Cf charges through this gate, and near 0.85 V at ss and -40 C both of its
+* devices are weak. At 4 and 8 um phi2 had 63 degrees there with low capacitors.
+XMFON FAR FO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFOP FAR FOB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMFZN FAR FZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFZP FAR FZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
