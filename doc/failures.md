@@ -36,7 +36,7 @@ have a bias branch of their own (VBPC).
 
 **Full-scale plane 22 mV short at ss_cold.** In every phi2 P slews up by as much as 0.7 V from the summing-node level, on the load-branch current of the amplifier alone (3.8 uA at ss and -40 C). Cs leaves the summing node (acc_t) before P arrives, so the rest of its charge is lost. The accumulator bench at ss_cold read 6.5 LSB of gain error. The load branch now carries 5/8 of the amplifier current (6.25 uA at tt), and the error is 3.0 LSB. A 450 fF output capacitor for phase margin made it far worse (1.2 to 1.7 LSB already at tt), so it stays at 300 fF. This is still open.
 
-**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide (67.5 degrees or more at every corner and crossing). The feedback switch of phi1 is 3 um for the same reason.
+**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66.7 degrees or more at every corner and crossing.
 
 ## Comparators and drivers
 
@@ -64,7 +64,7 @@ have a bias branch of their own (VBPC).
 
 **False operating point in the loop benches.** Where the summing node has no DC path (C2 or Cf in feedback), an unbounded DC servo converged with the amplifier gate at -12 V, and an unservoed node floated. A bounded servo behind a 1e12 H choke holds the output at the level under test.
 
-**Loops bench reached every operating point through the transient fallback.** The Cf near plates float in phi1 and both plates of Cs in hold, Sparse 1.3 failed on the 1e12 H chokes, and a `reset` between the two injections started the second operating point from scratch. The transient fallback never lets current through a 1e12 H choke, so the servoed outputs sat 20 to 50 mV off their levels. The floating plates are now tied to VCM through chokes, reached by hierarchical names, the bench uses KLU, nodesets on the amplifier input and output let Newton converge, and the current injection is set by `alter`. A run takes about 80 s in place of 4.5 minutes. At -40 C and at ss the operating point still needs dynamic gmin stepping, which converges.
+**Loops bench reached every operating point through the transient fallback.** The Cf near plates float in phi1 and both plates of Cs in hold, Sparse 1.3 failed on the 1e12 H chokes, and a `reset` between the two injections started the second operating point from scratch. The transient fallback never lets current through a 1e12 H choke, so the servoed outputs sat 20 to 50 mV off their levels. The floating plates are now tied to VCM through chokes, reached by hierarchical names, the bench uses KLU, nodesets on the amplifier input and output let Newton converge, and the current injection is set by `alter`. A run of three temperatures takes about 25 s in place of 4.5 minutes. Only at ff, 1.62 V and -40 C does the operating point still need dynamic gmin stepping (about 100 s), which converges.
 
 **Loop phase turned by 360 degrees.** With its slope raised to hold the output within 1 mV, the servo closed its own loop near 10 Hz through the 1e12 H choke and shifted the unwrapped phase at crossover. Its choke is now 1e15 H, and a margin above 180 degrees is folded back.
 
