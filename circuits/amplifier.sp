@@ -7,7 +7,7 @@ XM1 X IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 p
 XM2 OUT VBCN X VSSA sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, keeps 0.19 V at 0.41 V out and 105 C, wider loads X and costs 4 degrees
 
 * PMOS cascode and current sources
-XM3 OUT VBCP Y VDDA sky130_fd_pr__pfet_01v8_lvt w=360 l=2 ad=104.4 as=104.4 pd=720.58 ps=720.58 $ low Vt, wide and long so that it keeps some output resistance with 0.13 V across it (1.29 V out on 1.62 V)
+XM3 OUT VBCP Y VDDA sky130_fd_pr__pfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ low Vt, wide and long so that it keeps some output resistance with 0.13 V across it (1.29 V out on 1.62 V)
 XM4 Y VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ 3.1 bias units for 6.25 uA, the upward slew current of the accumulator, weak inversion keeps it saturated with 0.13 V across it
 XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 3.75 uA bled into the input drain, so the load branch runs at 5/8 of the input current, short because its drain loads X
 
