@@ -12,7 +12,7 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **Start-up pull-up out of the model bins.** L = 30 um is outside the PMOS bins (20 um at most), and a 0.42/20 PMOS stops ngspice with a model parameter error at ss. The pull-up is two 1/20 PMOS in series.
 
-**Gain of 60.6 dB at 1.29 V out (ff, 1.62 V, 105 C) and 65 dB at 0.41 V (ff_hot, 105 C).** At the top of the swing the PMOS source and cascode share 0.33 V, and the cascode gate generator left the cascode 0.07 to 0.1 V, below its saturation voltage. At the bottom the input drain X rose to 0.26 V at 105 C, so the NMOS cascode kept only 0.15 V. The bias PMOS units are now 64/4, so the amplifier sources run at half the density, the PMOS cascode is 360/2, the cascode gate generator leaves 0.13 to 0.23 V across the source, and XC2 at a lower density holds X at 0.11 to 0.2 V. A 30 um input raises gm in weak inversion. The worst gain over 0.41 to 1.29 V is now about 66.6 dB in the adder, at ff, 1.62 V and 105 C, and 69.5 dB or more at the locked corners.
+**Gain of 60.6 dB at 1.29 V out (ff, 1.62 V, 105 C) and 65 dB at 0.41 V (ff_hot, 105 C).** At the top of the swing the PMOS source and cascode share 0.33 V, and the cascode gate generator left the cascode 0.07 to 0.1 V, below its saturation voltage. At the bottom the input drain X rose to 0.26 V at 105 C, so the NMOS cascode kept only 0.15 V. The bias PMOS units are now 64/4, so the amplifier sources run at half the density, the PMOS cascode is 300/2, the cascode gate generator leaves 0.13 to 0.23 V across the source, and XC2 at a lower density holds X at 0.11 to 0.2 V. A 30 um input raises gm in weak inversion. The worst gain over 0.41 to 1.29 V is now 66.5 dB in the adder, at ff, 1.62 V and 105 C, and about 69.5 dB or more at the locked corners. A 360 um cascode gave 0.2 dB more, but its drain slowed the accumulator enough to fail its gain row at tt.
 
 **Phase margin in unity feedback fell to 58 degrees.** A 240/4 bleed source and a 36 um NMOS cascode loaded X, whose pole then came close to the crossover. The bleed source is now 60/2, the same W/L with a quarter of the drain, and the cascode stays at 24 um, which is worth 4 degrees.
 
@@ -36,7 +36,7 @@ have a bias branch of their own (VBPC).
 
 **Full-scale plane 22 mV short at ss_cold.** In every phi2 P slews up by as much as 0.7 V from the summing-node level, on the load-branch current of the amplifier alone (3.8 uA at ss and -40 C). Cs leaves the summing node (acc_t) before P arrives, so the rest of its charge is lost. The accumulator bench at ss_cold read 6.5 LSB of gain error. The load branch now carries 5/8 of the amplifier current (6.25 uA at tt), and the error is 3.0 LSB. A 450 fF output capacitor for phase margin made it far worse (1.2 to 1.7 LSB already at tt), so it stays at 300 fF. This is still open.
 
-**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66.7 degrees or more at every corner and crossing.
+**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66 degrees or more at every corner and crossing.
 
 ## Comparators and drivers
 
