@@ -25,7 +25,7 @@ XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7
 
 * PMOS cascode gate
 XC4 VBCP VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
-XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same type and length as the amplifier cascode, about four times its density
+XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same type and length as the amplifier cascode, about five times its density
 XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ triode drop that leaves 0.13 to 0.23 V across the amplifier source and splits 0.33 V between source and cascode at 1.29 V out on 1.62 V
 
 * comparator preamplifier gate, a branch of its own
