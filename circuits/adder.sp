@@ -22,8 +22,11 @@ XSNN A N VREFN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 XSNP A NB VREFN VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the NMOS charge
 
 * summing node switches
-XSFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt on 0.5 V, small to limit charge on the summing node
-XSB NB2 B SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt on 0.5 V, small to limit charge on the summing node
+* Their channel charge is the adder's offset. XSFB's charge at the end of ph1 and ph3 moves the output
+* up, and XSB's, lost when C2 floats in ph3 and taken again when it returns in ph4, moves it down by
+* about half as much per um, so XSB is 1.8 times as wide and the two cancel within 2 mV at every corner.
+XSFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low Vt on 0.5 V
+XSB NB2 B SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.35 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 1.8 times XSFB, cancels its charge
 
 * far plate of C2
 XSCON C CO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ double width for the 400 fF of C2
