@@ -30,31 +30,33 @@ XA VDDA 0 VBP VBCP VBCN SUM OUT col_amp
 XAD VDDA 0 VREFP VCM VREFN IN1 IN3 SUM OUT I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB col_adder
 
 * phase controls, 192 ns phases, four phases a set
+* After the last set the adder holds in ph4 for the eleven phases that adder B waits between
+* multiplying cycles, with its summing node floating.
 * Summing-node switches open at the phase edge and close 4 ns after it. Gates open 2 ns after the
 * edge and close 5 ns after it, so nothing on a node closes before the other switch there is off.
-VCFB ctl_fb 0 pulse(0 {vdd} 4n 1n 1n 187n 384n)
+VCFB ctl_fb 0 pulse(0 {vdd} 4n 1n 1n 187n 384n 16)
 RCFB ctl_fb FB 1k
-VCB ctl_b 0 pulse({vdd} 0 384n 1n 1n 195n 768n)
+VCB ctl_b 0 pulse({vdd} 0 384n 1n 1n 195n 768n 8)
 RCB ctl_b B 1k
-VCI1 ctl_i1 0 pulse(0 {vdd} 5n 1n 1n 188n 768n)
+VCI1 ctl_i1 0 pulse(0 {vdd} 5n 1n 1n 188n 768n 8)
 RCI1 ctl_i1 I1 1k
-VCI1B ctl_i1b 0 pulse({vdd} 0 5n 1n 1n 188n 768n)
+VCI1B ctl_i1b 0 pulse({vdd} 0 5n 1n 1n 188n 768n 8)
 RCI1B ctl_i1b I1B 1k
-VCCZ ctl_cz 0 pulse({vdd} 0 194n 1n 1n 194n 768n)
+VCCZ ctl_cz 0 pulse({vdd} 0 194n 1n 1n 194n 768n 8)
 RCCZ ctl_cz CZ 1k
-VCCZB ctl_czb 0 pulse(0 {vdd} 194n 1n 1n 194n 768n)
+VCCZB ctl_czb 0 pulse(0 {vdd} 194n 1n 1n 194n 768n 8)
 RCCZB ctl_czb CZB 1k
-VCCO ctl_co 0 pulse(0 {vdd} 197n 1n 1n 188n 768n)
+VCCO ctl_co 0 pulse(0 {vdd} 197n 1n 1n 188n 768n 8)
 RCCO ctl_co CO 1k
-VCCOB ctl_cob 0 pulse({vdd} 0 197n 1n 1n 188n 768n)
+VCCOB ctl_cob 0 pulse({vdd} 0 197n 1n 1n 188n 768n 8)
 RCCOB ctl_cob COB 1k
-VCI3 ctl_i3 0 pulse(0 {vdd} 389n 1n 1n 188n 768n)
+VCI3 ctl_i3 0 pulse(0 {vdd} 389n 1n 1n 188n 768n 8)
 RCI3 ctl_i3 I3 1k
-VCI3B ctl_i3b 0 pulse({vdd} 0 389n 1n 1n 188n 768n)
+VCI3B ctl_i3b 0 pulse({vdd} 0 389n 1n 1n 188n 768n 8)
 RCI3B ctl_i3b I3B 1k
-VCO ctl_o 0 pulse(0 {vdd} 581n 1n 1n 188n 768n)
+VCO ctl_o 0 pwl(0n 0 581n 0 582n {vdd} 770n {vdd} 771n 0 1349n 0 1350n {vdd} 1538n {vdd} 1539n 0 2117n 0 2118n {vdd} 2306n {vdd} 2307n 0 2885n 0 2886n {vdd} 3074n {vdd} 3075n 0 3653n 0 3654n {vdd} 3842n {vdd} 3843n 0 4421n 0 4422n {vdd} 4610n {vdd} 4611n 0 5189n 0 5190n {vdd} 5378n {vdd} 5379n 0 5957n 0 5958n {vdd})
 RCO ctl_o O 1k
-VCOB ctl_ob 0 pulse({vdd} 0 581n 1n 1n 188n 768n)
+VCOB ctl_ob 0 pwl(0n {vdd} 581n {vdd} 582n 0 770n 0 771n {vdd} 1349n {vdd} 1350n 0 1538n 0 1539n {vdd} 2117n {vdd} 2118n 0 2306n 0 2307n {vdd} 2885n {vdd} 2886n 0 3074n 0 3075n {vdd} 3653n {vdd} 3654n 0 3842n 0 3843n {vdd} 4421n {vdd} 4422n 0 4610n 0 4611n {vdd} 5189n {vdd} 5190n 0 5378n 0 5379n {vdd} 5957n {vdd} 5958n 0)
 RCOB ctl_ob OB 1k
 
 * reference chosen for each set in ph2
@@ -86,7 +88,7 @@ Cw_next OUT 0 10f $ estimated wire load to the next stage
 .control
 set num_threads=1
 option klu
-tran 0.2n 6144n 0 1n
+tran 0.2n 8256n 0 1n
 
 * Vin1 - Vin2 + Vin3 of each set; sets 0 and 1 only let the bias settle from the operating point
 compose expected values 0.850 0.850 0.850 1.250 0.450 1.100 0.750 0.950
@@ -113,6 +115,12 @@ foreach set 2 3 4 5 6 7
     let worst_settle = settle
   end
 end
+
+* leakage of the floating summing node over the hold after set 7
+meas tran hold_start find v(out) at=6142n
+meas tran hold_end find v(out) at=8254n
+let hold_drift_mv = 1000*(hold_end - hold_start)
+echo "hold_drift_mv = $&hold_drift_mv"
 
 let worst_abs = abs(worst_error)
 echo "adder_error_mv = $&worst_abs"
