@@ -30,6 +30,21 @@ which moves the channel charge of its PMOS loads. They shared VBP with the three
 summing nodes moved by 3 to 4 mV, so adder B sampled u 13 mV low in some cycles. The preamplifiers now
 have a bias branch of their own (VBPC).
 
+## Adder
+
+**Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
+and each addition came out 7 to 16 mV high. The channel charge that XSFB leaves on the summing node at
+the end of ph1 and ph3 raises the output. The charge that XSB leaves on C2 when C2 floats in ph3, less
+the charge it takes back when C2 returns in ph4, lowers it by about half as much per um of width. The
+two cancel at a width ratio of 1.8 at every corner and at -40 and 105 C, because both switches sit at
+the same summing-node level with the same gate swing. At 1.8 the zero-weighted conversion still read
+1.4 to 3.25 LSB, most of it the accumulator's 4 mV on P, so XSB went to 1.9 times XSFB. An addition now
+comes out 0.2 to 1.5 mV low, and the raw offset is within 3 LSB at every corner.
+
+**Phase margin of 56.8 degrees in ph3.** XSFB at minimum width (0.42 um) cancelled just as well, but its
+resistance in the unity-feedback loop of ph3, where only C1 loads the summing node, took 12 degrees at
+ss_cold and 105 C. At 1 um the worst margin of the adder amplifier is 68.5 degrees.
+
 ## Comparators and drivers
 
 **Latch decided on its own kickback.** The strobe kicked the preamplifier output Y by 0.35 V but the stored reference YR by only 0.1 V, because YR had 25 fF and Y only device capacitance. Y now carries a matching 25 fF, and the latch input pair is half as wide.
@@ -37,6 +52,16 @@ have a bias branch of their own (VBPC).
 **Latch regeneration stepped over.** With a 1 ns maximum step the transient skipped the sub-nanosecond regeneration, outputs hung near 1.76 V and the trip-point search was not monotonic. The comparator bench uses `.option trtol=1`, checked against a 0.05 ns step.
 
 **Preamplifier sized against a placeholder bias.** Against the real bias unit (32/4 at 2 uA) the first preamplifier source would have drawn 0.2 uA. It is now two bias units, with the enable switch on the drain side so that their capacitance stays off Y.
+
+**Four-transistor plate driver kicked the loops.** Driving the PMOS gates of a transmission gate
+straight from the delay stage would take two devices out of each of the 39 plate drivers. That node
+starts to move as soon as the controller's edge arrives, so the plate gates were already moving while
+the summing-node switches opened. Their coupling into C2's far plate and into C1 moved each adder's
+summing node just as it was isolated (u came out 52 mV low in the first cycle), and a zero-weighted
+conversion at tt read -16.5 LSB instead of +1.75 LSB. The run took 177 CPU-seconds against 188, which
+is within the spread of the shared machine. The six-transistor driver stays, and the driver bench now prints quiet_ns, the time from the
+summing-node switch opening to the first 50 mV of motion on any plate gate (1.5 ns at tt with six
+transistors, 0.44 ns with four).
 
 ## Controller and co-simulation
 
