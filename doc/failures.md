@@ -95,3 +95,10 @@ devices. Three changes were tried, each on the same six microseconds of the colu
 
 The next step is fewer driver devices (a driver that shares its delay stage between the two gates of
 a transmission gate), which the remaining 20 % needs.
+
+**Fewer driver devices did not halve the conversion time.** One zero-weighted conversion at tt takes
+17,000 time points, 3,800 of them rejected, and 62,300 Newton iterations, and 65 % of its time goes into
+loading the matrix. The 78 devices that the four-transistor plate driver would save cut the time by
+about 6 %, probably because bypass already skips idle drivers, and that driver failed (see Comparators
+and drivers). Output stages a quarter as wide, for slower gate edges, cut the iterations and time points
+by only 4 to 5 %. Neither is kept.
