@@ -13,9 +13,8 @@ XSUM VDDA 0 IN SUMEN col_drv_sum
 XTGL VDDA 0 IN LEN LENB col_drv_tg
 XTGH VDDA 0 IN HEN HENB col_drv_tg
 
-* summing-node switches, a feedback switch of the accumulator and of the adder
-XLS1 NSUM SUMEN NSUM 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS2 NSUM SUMEN NSUM 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* heaviest summing-node switch, an adder's C2 switch
+XLS NSUM SUMEN NSUM 0 sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.35 ad=0.55 as=0.55 pd=4.38 ps=4.38
 
 * lightest plate group, the two threshold plates of the comparators
 XLLN NMID LEN NMID 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
