@@ -38,6 +38,21 @@ have a bias branch of their own (VBPC).
 
 **Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66 degrees or more at every corner and crossing.
 
+## Adder
+
+**Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
+and each addition came out 7 to 16 mV high. The channel charge that XSFB leaves on the summing node at
+the end of ph1 and ph3 raises the output. The charge that XSB leaves on C2 when C2 floats in ph3, less
+the charge it takes back when C2 returns in ph4, lowers it by about half as much per um of width. The
+two cancel at a width ratio of 1.8 at every corner and at -40 and 105 C, because both switches sit at
+the same summing-node level with the same gate swing. At 1.8 the zero-weighted conversion still read
+1.4 to 3.25 LSB, most of it the accumulator's 4 mV on P, so XSB went to 1.9 times XSFB. An addition now
+comes out 0.2 to 1.5 mV low, and the raw offset is within 3 LSB at every corner.
+
+**Phase margin of 56.8 degrees in ph3.** XSFB at minimum width (0.42 um) cancelled just as well, but its
+resistance in the unity-feedback loop of ph3, where only C1 loads the summing node, took 12 degrees at
+ss_cold and 105 C. At 1 um the worst margin of the adder amplifier is 68.5 degrees.
+
 ## Comparators and drivers
 
 **Latch decided on its own kickback.** The strobe kicked the preamplifier output Y by 0.35 V but the stored reference YR by only 0.1 V, because YR had 25 fF and Y only device capacitance. Y now carries a matching 25 fF, and the latch input pair is half as wide.
@@ -45,6 +60,16 @@ have a bias branch of their own (VBPC).
 **Latch regeneration stepped over.** With a 1 ns maximum step the transient skipped the sub-nanosecond regeneration, outputs hung near 1.76 V and the trip-point search was not monotonic. The comparator bench uses `.option trtol=1`, checked against a 0.05 ns step.
 
 **Preamplifier sized against a placeholder bias.** Against the real bias unit (32/4 at 2 uA) the first preamplifier source would have drawn 0.2 uA. It is now two bias units, with the enable switch on the drain side so that their capacitance stays off Y.
+
+**Four-transistor plate driver kicked the loops.** Driving the PMOS gates of a transmission gate
+straight from the delay stage would take two devices out of each of the 39 plate drivers. That node
+starts to move as soon as the controller's edge arrives, so the plate gates were already moving while
+the summing-node switches opened. Their coupling into C2's far plate and into C1 moved each adder's
+summing node just as it was isolated (u came out 52 mV low in the first cycle), and a zero-weighted
+conversion at tt read -16.5 LSB instead of +1.75 LSB. The run took 177 CPU-seconds against 188, which
+is within the spread of the shared machine. The six-transistor driver stays, and the driver bench now prints quiet_ns, the time from the
+summing-node switch opening to the first 50 mV of motion on any plate gate (1.5 ns at tt with six
+transistors, 0.44 ns with four).
 
 ## Controller and co-simulation
 
@@ -104,3 +129,10 @@ C and 20 fF to OUT, which slows the ph4 settling. At ss_cold a 1.25 V output lan
 other sets, against 0.73 mV allowed. The adder is therefore not signed off as drawn, and its schematic
 keeps the estimated wire loads, which are several times too small. Less wiring on A and C (shorter
 rows, the two halves of each transmission gate side by side) or more amplifier bandwidth is needed.
+
+**Fewer driver devices did not halve the conversion time.** One zero-weighted conversion at tt takes
+17,000 time points, 3,800 of them rejected, and 62,300 Newton iterations, and 65 % of its time goes into
+loading the matrix. The 78 devices that the four-transistor plate driver would save cut the time by
+about 6 %, probably because bypass already skips idle drivers, and that driver failed (see Comparators
+and drivers). Output stages a quarter as wide, for slower gate edges, cut the iterations and time points
+by only 4 to 5 %. Neither is kept.
