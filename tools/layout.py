@@ -41,11 +41,15 @@ QUIET = {
 }
 
 GRID = 0.005
-FINGER_MAX = 16.0
+# Fingers stay well under the 15 um latch-up distance, because the well tap strip runs only along
+# the top of the row.
+FINGER_MAX = 12.0
 CONTACT_ROW = 0.33
 STRIP = 0.32
 TRACK_PITCH = 0.6
 TAP_EVERY = 20.0
+TAP_GAP = 0.35
+TAP_STRIP = 0.41
 
 # static nets laid between quiet tracks as shields
 SHIELD = {"col_adder": "VCM"}
@@ -87,7 +91,9 @@ class Drawing:
         self.cell.shapes(self.index[layer]).insert(
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
+    # the centre goes on the grid first, so that every cut keeps its exact size
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, text, x, y):
@@ -113,7 +119,7 @@ def contact_column(draw, x, y1, y2):
     """Licon, li and mcon over a source, drain or tap column; returns where its met1 strip starts."""
     count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.36) + 1)
     span = (count - 1) * 0.36
-    start = (y1 + y2) / 2 - span / 2
+    start = snap((y1 + y2) / 2 - span / 2)
     for k in range(count):
         y = start + k * 0.36
         draw.square("licon", x, y, 0.17)
@@ -141,12 +147,26 @@ class Cell:
     def place_tap(self, kind, height):
         draw = self.draw
         x = self.cursor + 0.5
-        draw.box("tap", x - 0.235, 0, x + 0.235, height)
-        draw.box("psdm" if kind == "p" else "nsdm", x - 0.36, -0.125, x + 0.36, height + 0.125)
+        top = height + TAP_GAP + TAP_STRIP
+        draw.box("tap", x - 0.235, 0, x + 0.235, top)
+        draw.box("psdm" if kind == "p" else "nsdm", x - 0.36, -0.125, x + 0.36, top + 0.125)
         low = contact_column(draw, x, 0, height)
         net = "VSSA" if kind == "p" else "VDDA"
         self.stubs.append((net, x, low, "met1"))
         self.cursor = x + 0.235 + 0.6
+        return x
+
+    # tap strip along the top of a section, joining its end taps
+    def tap_strip(self, kind, height, x1, x2):
+        draw = self.draw
+        low, high = height + TAP_GAP, height + TAP_GAP + TAP_STRIP
+        draw.box("tap", x1, low, x2, high)
+        draw.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
+        middle = (low + high) / 2
+        count = max(1, int((x2 - x1 - 0.6) / 1.0) + 1)
+        for k in range(count):
+            draw.square("licon", x1 + 0.3 + k * 1.0, middle, 0.17)
+        draw.box("li", x1 + 0.3 - 0.165, middle - 0.165, x1 + 0.3 + (count - 1) * 1.0 + 0.165, middle + 0.165)
 
     def place_mos(self, device, height):
         draw = self.draw
@@ -216,8 +236,8 @@ class Cell:
         height = max(snap(d["w"] / fingers_of(d)) for d in devices)
         height = max(height, 1.0)
 
-        # substrate taps at both ends and between every few devices
-        self.place_tap("p", height)
+        # substrate taps at both ends, between every few devices and along the top
+        first = self.place_tap("p", height)
         since = 0.0
         for device in nmos:
             if since and since + footprint(device) > TAP_EVERY:
@@ -225,13 +245,14 @@ class Cell:
                 since = 0.0
             since += footprint(device)
             self.place_mos(device, height)
-        self.place_tap("p", height)
+        last = self.place_tap("p", height)
+        self.tap_strip("p", height, first - 0.235, last + 0.235)
 
         # one n-well for every PMOS, with its own taps
         self.cursor += 1.0
         well_left = self.cursor
         self.cursor += 0.2
-        self.place_tap("n", height)
+        first = self.place_tap("n", height)
         since = 0.0
         for device in pmos:
             if since and since + footprint(device) > TAP_EVERY:
@@ -239,10 +260,12 @@ class Cell:
                 since = 0.0
             since += footprint(device)
             self.place_mos(device, height)
-        self.place_tap("n", height)
+        last = self.place_tap("n", height)
+        top = height + TAP_GAP + TAP_STRIP
         if pmos:
-            self.draw.box("nwell", well_left, -0.9, self.cursor, height + 0.6)
-        self.row_top = height + 0.6
+            self.tap_strip("n", height, first - 0.235, last + 0.235)
+            self.draw.box("nwell", well_left, -0.9, self.cursor, top + 0.25)
+        self.row_top = top + 0.25
 
     def draw_caps(self, bottom):
         order = CAP_ORDER.get(self.name, [d["name"] for d in self.caps()])
