@@ -2,6 +2,7 @@
 # Generates doc/plots/layout.png, the drawn cells side by side, from the GDS in build/gds
 import argparse
 import os
+import tomllib
 
 import klayout.db as db
 import matplotlib
@@ -38,14 +39,24 @@ def polygons(layout, cell, layer):
     return result
 
 
+# cells that the column's configuration takes as drawn
+def signed_off(config):
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout")}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots/layout.png")
+    parser.add_argument("--config", default="signoff/column.toml")
     args = parser.parse_args()
 
     cells = [name for name in CELLS if os.path.exists(os.path.join(args.gds, name + ".gds"))]
-    figure, axis = plt.subplots(figsize=(12, 3.6))
+    drawn = signed_off(args.config)
+    figure, axis = plt.subplots(figsize=(12, 3.2))
+    tallest = 0.0
     offset = 0.0
     shown = set()
     for name in cells:
@@ -60,15 +71,18 @@ def main():
                 axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha,
                                                    label=None if label in shown else label))
                 shown.add(label)
-        axis.text(offset + box.width() / 2, box.height() + 2, f"{name}\n{box.width():.0f} x {box.height():.0f} um",
-                  ha="center", va="bottom", fontsize=8)
+        title = f"{name}\n{box.width():.0f} x {box.height():.0f} um"
+        if name not in drawn:
+            title += "\nnot signed off"
+        axis.text(offset + box.width() / 2, box.height() + 2, title, ha="center", va="bottom", fontsize=8)
+        tallest = max(tallest, box.height())
         offset += box.width() + 10
 
     axis.set_xlim(-5, offset)
-    axis.set_ylim(-3, 75)
+    axis.set_ylim(-3, tallest + 25)
     axis.set_aspect("equal")
     axis.set_xlabel("um")
-    axis.legend(loc="upper right", fontsize=7, ncol=9, frameon=False)
+    axis.legend(loc="upper left", fontsize=7, ncol=9, frameon=False)
     figure.tight_layout()
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     figure.savefig(args.out, dpi=110)
