@@ -136,3 +136,26 @@ loading the matrix. The 78 devices that the four-transistor plate driver would s
 about 6 %, probably because bypass already skips idle drivers, and that driver failed (see Comparators
 and drivers). Output stages a quarter as wide, for slower gate edges, cut the iterations and time points
 by only 4 to 5 %. Neither is kept.
+
+**Contact and latch-up errors on the resized amplifier.** With a 300/2 cascode and a 200/4 source the
+fingers came out at 15.8 um, and half of the contact columns had their centres on a half grid step, so
+each cut was rounded to 0.165 or 0.175 um and its neighbour spacing to 0.18 um. The PMOS bottoms were
+also more than 15 um from the nearest n-tap, because the taps stood only between devices. Cuts are now
+centred on the grid before they are drawn, fingers are at most 12 um wide, and a tap strip runs along
+the top of each section and joins its end taps.
+
+**Gain bench lost its operating point at ff_hot.** The servo that holds the output at 0.85 V had a slope
+of 10 V/V, and the low-Vt 30 um input wants 0.45 V on its gate at ff_hot, 0.1 V below the servo's centre,
+so the output sat 11 mV low and the bench stopped. The amplifier was fine (72 to 78 dB). The servo's
+slope is now 200 V/V, which leaves the output within 0.6 mV.
+
+**Adder still over its error share with the resized amplifier.** Even as a schematic, the adder now
+deviates by 0.74 mV at tt, 1.08 mV at ss_cold and 0.68 mV at ff_hot from its mean offset, against 0.73
+mV allowed. The output of the set that ends near 0.45 V lands 0.7 mV (tt) to 1.1 mV (ss_cold) above the
+mean, and at ss_cold the 1.25 V output of ph4 is still rising by 18 mV in the last 46 ns of the phase
+and ends 1 mV below it. The output slews up at about 5 V/us, the 6.25 uA of the PMOS source into about
+1.2 pF. The drawing adds about 220 fF of wiring, which makes the 1.25 V set at ss_cold 3.1 mV low
+against the rest. The adder therefore stays undrawn in the column, with its estimated wire loads, until
+the amplifier's upward slew or the adder's timing leaves room for the wiring. The adder's error bench
+needs five input sets ahead of the measured ones, because the cascode bias of the three amplifiers
+drifts for about 3 us after the operating point.
