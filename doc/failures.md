@@ -36,7 +36,7 @@ have a bias branch of their own (VBPC).
 
 **Full-scale plane 22 mV short at ss_cold.** In every phi2 P slews up by as much as 0.7 V from the summing-node level, on the load-branch current of the amplifier alone (3.8 uA at ss and -40 C). Cs leaves the summing node (acc_t) before P arrives, so the rest of its charge is lost. The accumulator bench at ss_cold read 6.5 LSB of gain error. The load branch now carries 5/8 of the amplifier current (6.25 uA at tt), and the error is 3.0 LSB. A 450 fF output capacitor for phase margin made it far worse (1.2 to 1.7 LSB already at tt), so it stays at 300 fF. This is still open.
 
-**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66 degrees or more at every corner and crossing.
+**Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66 degrees or more at every corner and crossing. The wider XMN and XMFB undo the minimum sizes of the offset entry above. That entry's cause is gone, since a zero bit now samples COLR and the source behind Cs is a column line in every slot, but the raw offset with the wider switches is taken from the offset and drift benches, not from that entry.
 
 ## Adder
 
@@ -110,8 +110,16 @@ devices. Three changes were tried, each on the same six microseconds of the colu
 | 1 ns edges on the clock and the controller bridges, 20 ns maximum step | 9 % fewer time points | yes |
 | `reltol=2e-3` | 26 % fewer time points, but the accumulator's gain error moved by 0.1 LSB | no |
 
-The next step is fewer driver devices (a driver that shares its delay stage between the two gates of
-a transmission gate), which the remaining 20 % needs.
+**Fewer driver devices did not halve the conversion time.** One zero-weighted conversion at tt takes
+17,000 time points, 3,800 of them rejected, and 62,300 Newton iterations, and 65 % of its time goes into
+loading the matrix. The 78 devices that the four-transistor plate driver would save cut the time by
+about 6 %, probably because bypass already skips idle drivers, and that driver failed (see Comparators
+and drivers). Output stages a quarter as wide, for slower gate edges, cut the iterations and time points
+by only 4 to 5 %. Neither is kept.
+
+**Gear integration made it slower.** `.option method=gear` on one zero-weighted conversion at tt took
+24,200 time points (5,900 rejected) and 428 CPU-seconds, against 18,000 (4,100 rejected) and 335 with
+the default trapezoidal rule on the same loaded machine. It is not kept.
 
 ## Layout
 
@@ -129,13 +137,6 @@ C and 20 fF to OUT, which slows the ph4 settling. At ss_cold a 1.25 V output lan
 other sets, against 0.73 mV allowed. The adder is therefore not signed off as drawn, and its schematic
 keeps the estimated wire loads, which are several times too small. Less wiring on A and C (shorter
 rows, the two halves of each transmission gate side by side) or more amplifier bandwidth is needed.
-
-**Fewer driver devices did not halve the conversion time.** One zero-weighted conversion at tt takes
-17,000 time points, 3,800 of them rejected, and 62,300 Newton iterations, and 65 % of its time goes into
-loading the matrix. The 78 devices that the four-transistor plate driver would save cut the time by
-about 6 %, probably because bypass already skips idle drivers, and that driver failed (see Comparators
-and drivers). Output stages a quarter as wide, for slower gate edges, cut the iterations and time points
-by only 4 to 5 %. Neither is kept.
 
 **Contact and latch-up errors on the resized amplifier.** With a 300/2 cascode and a 200/4 source the
 fingers came out at 15.8 um, and half of the contact columns had their centres on a half grid step, so
