@@ -2,7 +2,6 @@
 # Generates doc/plots/layout.png, the drawn cells side by side, from the GDS in build/gds
 import argparse
 import os
-import tomllib
 
 import klayout.db as db
 import matplotlib
@@ -39,22 +38,20 @@ def polygons(layout, cell, layer):
     return result
 
 
-# cells that the column's configuration takes as drawn
-def signed_off(config):
-    with open(config, "rb") as handle:
-        cells = tomllib.load(handle).get("cell", [])
-    return {cell["name"] for cell in cells if cell.get("layout")}
+# cells with a configuration of their own, which signs off the drawing
+def signed_off(folder, names):
+    return {name for name in names if os.path.exists(os.path.join(folder, name + ".toml"))}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots/layout.png")
-    parser.add_argument("--config", default="signoff/column.toml")
+    parser.add_argument("--configs", default="signoff")
     args = parser.parse_args()
 
     cells = [name for name in CELLS if os.path.exists(os.path.join(args.gds, name + ".gds"))]
-    drawn = signed_off(args.config)
+    drawn = signed_off(args.configs, cells)
     figure, axis = plt.subplots(figsize=(12, 3.2))
     tallest = 0.0
     offset = 0.0
