@@ -160,3 +160,13 @@ against the rest. The adder therefore stays undrawn in the column, with its esti
 the amplifier's upward slew or the adder's timing leaves room for the wiring. The adder's error bench
 needs five input sets ahead of the measured ones, because the cascode bias of the three amplifiers
 drifts for about 3 us after the operating point.
+
+**Extracted amplifier stalls the static benches.** With the drawn col_amp in the column's
+configuration, every loops run lost its operating point: dynamic and true gmin stepping and source
+stepping failed, the transient fallback left every servoed output off its level, and a run took over
+ten minutes. The noise bench slowed the same way. The schematic amplifier converges in 30 s. The
+extracted amplifier sits within 4 mV of the schematic one in unity feedback, so the circuit is not at
+fault, but its 25-finger cascode and source make the Newton start fragile. Nodesets on the inner nets
+x and y, a nodeset on the input at its real level, `rshunt` and more gmin steps were tried on one
+loops run at tt, and none converged. The column therefore simulates the amplifier's schematic until
+the loops bench finds another way to its operating point.
