@@ -167,6 +167,6 @@ stepping failed, the transient fallback left every servoed output off its level,
 ten minutes. The noise bench slowed the same way. The schematic amplifier converges in 30 s. The
 extracted amplifier sits within 4 mV of the schematic one in unity feedback, so the circuit is not at
 fault, but its 25-finger cascode and source make the Newton start fragile. Nodesets on the inner nets
-x and y, a nodeset on the input at its real level, `rshunt` and more gmin steps were tried on one
-loops run at tt, and none converged. The column therefore simulates the amplifier's schematic until
+x and y, a nodeset on the input at its real level, and `rshunt` were tried on one loops run at tt,
+and none converged in the one to two CPU-minutes that each was given. The column therefore simulates the amplifier's schematic until
 the loops bench finds another way to its operating point.
