@@ -189,3 +189,25 @@ the real-number model and the controller's own bench, which are not built yet.
      - moderate
      - The model-moving fault aims at inl.
      - not built yet (model)
+
+Each block's shortest bench was also run outside CI at the crossings of process, supply, temperature
+and passives that the locked corners leave out (the datasheet lists every run). One case failed on
+the way and is now a row of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Fast devices at 1.62 V and 105 C: the amplifier gave 60.6 dB at 1.29 V out, because its PMOS
+       source and cascode share 0.33 V there and the cascode gate left the cascode below saturation.
+     - serious
+     - Bias PMOS units at half the density, a 300/2 PMOS cascode, a cascode gate generator that
+       leaves 0.13 to 0.23 V across the source, and a 30 um input. 66.46 dB now, the thinnest margin
+       of any gain figure.
+     - amp_ac, project row amp_dc_gain_fast_low_supply (ff_hot at 1.62 V, -40, 27 and 105 C)

@@ -11,7 +11,7 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ```
  bench pixel (8 rows,          column (circuits/, SKY130 1.8 V)                          controller (rtl/)
- dual memory, native        +--------------------+  P   +-----------+  u   +-----------+
+ photodiode, 2 memories,    +--------------------+  P   +-----------+  u   +-----------+
  followers)   COLR -------->| sign unit, x c[k]  |----->| adder A   |----->| adder B   |--+ r
               COLS -------->| accumulator Cs, Cf |   +->| u=P+r-d1Vr|      | r=2u-d2Vr |  |
                             +--------------------+   |  +-----------+      +-----------+  |
@@ -46,28 +46,31 @@ The column converts nine vectors at each corner (tests/cases/column_vectors.csv)
 ## Running it
 
 ```
-apt-get install -y make python3-numpy python3-pytest python3-matplotlib && make build && make bench-column CORNER=tt
+apt-get install -y make python3-numpy python3-pytest python3-matplotlib klayout && make build && make bench-column CORNER=tt
 make test
 ```
 
-The first line installs the Python packages, builds the vectors and the controller harness, and
-runs the main bench (the whole column at tt, twenty to thirty minutes). The second runs pytest of the
-measurement scripts and the controller smoke testbench in Icarus.
+The first line installs the Debian packages, builds the vectors, the controller harness and the
+drawn cells, and runs the main bench (the bench pixel, the whole column and the controller at tt,
+four conversions, about fifteen minutes). The second runs pytest of the measurement scripts and the
+controller smoke testbench in Icarus.
 
-`.ci/run` installs the Debian packages it needs (make, python3-numpy, python3-pytest,
-python3-matplotlib), builds, runs `make test`, and then `signoff run` on every configuration in
-`signoff/`. The project needs these tools, which the machine provides: ngspice 45 with d_cosim and
-Icarus Verilog (ivlng), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands on the pending list (`signoff/pending`), which
-CI prints.
+`.ci/run` installs the same Debian packages, builds, runs `make test`, and then `signoff run` on
+every configuration in `signoff/`, and prints the open items, its wall time and the CPU time of its
+child processes. The project needs these tools, which the machine provides: ngspice 45 with d_cosim
+and Icarus Verilog (ivlng), Magic and Netgen, KLayout with its Python module, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
+list (`signoff/pending`), which CI prints.
 
 | Make target | What it does |
 |---|---|
-| `build` | column, accumulator and offset vectors from `tests/cases/`, and the controller harness for d_cosim |
+| `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, and the drawn cells (`layout`) |
+| `layout` | GDS of col_preamp, col_comp, col_amp and col_adder in `build/gds/`, drawn by `tools/layout.py` from the schematics' sizes |
 | `test` | pytest of `tools/`, and the controller smoke testbench in Icarus |
 | `bench-NAME` | one bench at one corner (`CORNER=tt`, `ss_cold` or `ff_hot`) through `signoff sim` |
-| `signoff` | the whole sign-off run |
+| `mismatch-column` | the random signed sums over 8 mismatch samples at tt, outside CI (about 80 CPU-minutes) |
+| `signoff` | the whole sign-off run of the column |
 | `ci` | `.ci/run` |
 
 ## Layout of the project
@@ -77,7 +80,7 @@ CI prints.
 | `circuits/` | one hand-written SPICE subcircuit per block, and the column top `col_column` |
 | `rtl/` | the SystemVerilog controller and its build rules |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, the bench pixel and the d_cosim harness |
-| `tools/` | measurement scripts (post-processing of the column and offset benches) and the vector generator |
-| `tests/` | pytest of `tools/`, the controller smoke test, and the vectors in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures |
+| `tools/` | measurement scripts, the vector generator, the drift bench, the layout script and the plot scripts |
+| `tests/` | pytest of `tools/`, the controller smoke test, the vectors in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the column's configuration, the locked limits, the drawn cells' configurations and the pending list |
+| `doc/` | datasheet, design review, design failures and plots |

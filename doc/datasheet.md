@@ -58,13 +58,22 @@ on VCM, so the first conversion after reset starts from a settled state.
 
 | Block | Cell | Design |
 |---|---|---|
-| bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, start-up, wide-swing cascode gates, and a separate PMOS gate for the comparator preamplifiers |
-| amplifier (x3) | `col_amp` | low-Vt NMOS input 10/1, NMOS and PMOS cascodes, PMOS source of 5 uA and 5 uA bled into the input drain, 10.7 uA at tt |
-| accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, 200 fF output compensation |
-| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes and low-Vt NMOS on the summing node |
-| preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp` |
-| comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF, stored auto-zero reference for the latch, StrongARM latch with PMOS input |
-| drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers: summing-node switches open within 0.6 ns and close after 3.6 ns, plate switches open after 2.3 ns and close after 4.4 ns (tt) |
+| bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates that leave 0.13 to 0.23 V across the amplifier sources, and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
+| amplifier (x3) | `col_amp` | low-Vt NMOS input 30/1 in weak inversion, NMOS cascode 24/1, low-Vt PMOS cascode 300/2, PMOS source 200/4 carrying 6.25 uA, and 3.75 uA bled into the input drain; 11.4 uA at tt. Drawn as 171 x 20 um |
+| accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 300 fF output compensation |
+| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1 um (feedback) and 1.9 um (C2), whose channel charges cancel |
+| preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
+| comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF in a common-centroid row with dummies, stored auto-zero reference for the latch, StrongARM latch with PMOS input. Drawn as 117 x 33 um |
+| drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers, timed in the table below |
+
+The driver bench gives these edges, from the controller's edge to half swing on the switch gate, with
+the lightest and heaviest plate loads of the column.
+
+| Corner | Summing-node switch on / off (ns) | Plate switch on / off, heaviest (ns) | Summing-node switch open before the first plate gate moves (ns) |
+|---|---|---|---|
+| tt | 3.36 / 0.47 | 4.27 / 2.23 | 1.51 |
+| ss_cold | 4.39 / 0.66 | 5.64 / 3.88 | 2.88 |
+| ff_hot | 3.09 / 0.31 | 3.90 / 1.51 | 0.97 |
 
 ## Bench pixel
 
@@ -123,6 +132,55 @@ positive sums lose about 1 LSB before rounding.
 
 The CPU times were taken with every core of the machine busy. With four runs on eight cores a
 conversion took 147 s.
+
+## Crossed corners
+
+The locked corners pair slow devices with cold, low supply and high passives, and fast devices with
+hot, high supply and low passives. Each block's shortest bench was also run once, outside CI, at the
+crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V (at -40, 27 and 105 C where the row
+names temperatures), (c) ff, 1.98 V, -40 C, (d) ss, 1.62 V, -40 C with resistors and capacitors low,
+and (e) ff, 1.98 V, 105 C with resistors and capacitors high. The amplifier, loop and start-up runs
+are on the final schematics of those blocks with the adder of the time, and the comparator runs on
+its schematic before the layout. Every run passed.
+
+| Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
+|---|---|---|---|---|---|---|
+| amp_ac (dc_gain_db) | 70.86 | 66.46 | 71.89 | 69.11 | 70.50 | 66 |
+| amp_ac (phase_margin_deg) | 71.26 | 68.48 | 69.18 | 67.10 | 72.61 | 60 |
+| loops (phase_margin_deg) | 70.53 | 66.90 | 67.31 | 66.17 | 70.41 | 60 |
+| startup (ibias_ratio) | 0.99998 to 1.00000 | | | | | 0.95 to 1.05 |
+| comp (trip_error_mv, project bound 50) | 3.3 | 5.3 | 7.6 | 3.7 | 6.1 | 50 |
+| comp (decision_ns) | 6.7 | 5.2 | 3.0 | 6.1 | 4.1 | |
+
+The thinnest case is the amplifier's gain at (b), 66.46 dB at 1.28 V out in ph4 and 105 C, where the
+PMOS source and cascode share 0.33 V. The loops run at (b) and -40 C still needs dynamic gmin stepping
+for its operating point, which converges.
+
+## Layout
+
+`tools/layout.py` draws the preamplifier, the comparator, the amplifier and the adder with klayout.db,
+reading every device size from the schematics. Each cell is one row of devices in fingers of at most
+12 um, with substrate and well taps along the row, every net on a track of its own, and every port
+labelled on metal 2. The comparator's Ca, Cb and Ct units sit in a common-centroid row with dummies
+at both ends. Each drawn cell that is signed off has a configuration of its own, with the column's
+three corners and one row on the cell alone.
+
+| Cell | Size (um) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
+|---|---|---|---|---|
+| col_preamp | 42 x 17 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
+| col_comp | 117 x 33 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
+| col_amp | 171 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 75.36 / 72.23 / 77.54 dB | SIGNOFF PASS |
+| col_adder | 94 x 42 | spread of the error over six input sets, at most 0.73 mV | 1.16 / 3.14 / 1.11 mV | not signed off |
+
+The column's benches simulate the extracted preamplifier and comparator. The amplifier's extracted
+netlist is not used there yet, because the loops and noise benches cannot find their operating point
+with it, and the adder is not drawn into the column because it misses its own error share already as
+a schematic with the resized amplifier. Both stand in the pending list. A planted fault, a missing
+via between the PMOS cascode drains and the amplifier output, is caught by the amplifier's LVS.
+
+![Drawn cells](plots/layout.png)
+
+The drawn cells side by side, plotted by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ## Plots
 
