@@ -11,7 +11,7 @@ from column_post import BenchError, read_conversions
 ROOT = Path(__file__).resolve().parents[1]
 RIG = ROOT / "benches" / "column_rig.inc"
 PIXELS = ROOT / "build" / "offset" / "pixels.inc"
-VECTORS = ROOT / "build" / "offset" / "offset_vectors.hex"
+VECTORS = ROOT / "build" / "offset" / "column_vectors.hex"
 CONTROLLER = ROOT / "build" / "rtl" / "column_harness.vvp"
 TEMPERATURES = (-40, 27, 105)
 REFERENCE = 27

@@ -140,8 +140,10 @@ hot, high supply and low passives. Each block's shortest bench was also run once
 crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V (at -40, 27 and 105 C where the row
 names temperatures), (c) ff, 1.98 V, -40 C, (d) ss, 1.62 V, -40 C with resistors and capacitors low,
 and (e) ff, 1.98 V, 105 C with resistors and capacitors high. The amplifier, loop and start-up runs
-are on the final schematics of those blocks with the adder of the time, and the comparator runs on
-its schematic before the layout. Every run passed.
+are on the final schematics of those blocks with the adder of the time, the comparator runs on its
+schematic before the layout, and the adder and driver runs on the final schematics. Every run
+passed. The adder's error is a fixed offset of about 3 mV per addition, which the calibration
+removes, and the settling time runs from the start of ph4 until the output stays within 1.5 mV (half an LSB) of its final value.
 
 | Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
 |---|---|---|---|---|---|---|
@@ -151,6 +153,11 @@ its schematic before the layout. Every run passed.
 | startup (ibias_ratio) | 0.99998 to 1.00000 | | | | | 0.95 to 1.05 |
 | comp (trip_error_mv, project bound 50) | 3.3 | 5.3 | 7.6 | 3.7 | 6.1 | 50 |
 | comp (decision_ns) | 6.7 | 5.2 | 3.0 | 6.1 | 4.1 | |
+| adder (adder_error_mv, one addition, all below the ideal) | 3.18 | 3.16 | 3.91 | 2.78 | 3.30 | |
+| adder (settle_ns) | 169 | 113 | 105 | 110 | 166 | 185 |
+| adder (hold_drift_mv over 11 phases) | 0.02 | 0.14 | -0.02 | 0.01 | -0.01 | |
+| driver (gap_ns, plate switches off before on) | 3.48 | 2.67 | 1.05 | 1.66 | 2.36 | above 0 |
+| driver (quiet_ns, summing switch open before plate gates move) | 1.84 | 1.47 | 1.17 | 2.88 | 0.97 | above 0 |
 
 The thinnest case is the amplifier's gain at (b), 66.46 dB at 1.28 V out in ph4 and 105 C, where the
 PMOS source and cascode share 0.33 V. The loops run at (b) and -40 C still needs dynamic gmin stepping
