@@ -8,8 +8,8 @@ XM2 OUT VBCN X VSSA sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps
 
 * PMOS cascode and current sources
 XM3 OUT VBCP Y VDDA sky130_fd_pr__pfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ low Vt, wide and long so that it keeps some output resistance with 0.13 V across it (1.29 V out on 1.62 V)
-XM4 Y VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=240 l=4 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 3.75 bias units for 7.5 uA, the upward slew current of the accumulator, whose output swings 0.77 V in every phi2
-XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 uA bled into the input drain, so the load branch runs at 3/4 of the input current, short because its drain loads X
+XM4 Y VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=256 l=4 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 4 bias units for 8 uA, the upward slew current of the accumulator, whose output swings 0.77 V in every phi2
+XM5 X VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 uA bled into the input drain, so the load branch runs at 4/5 of the input current, short because its drain loads X
 
 * input drain clamp
 XM6 X X VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard Vt diode, off near 0.2 V, sinks the bled current when the input cuts off during slewing

@@ -170,3 +170,13 @@ fault, but its 25-finger cascode and source make the Newton start fragile. Nodes
 x and y, a nodeset on the input at its real level, and `rshunt` were tried on one loops run at tt,
 and none converged in the one to two CPU-minutes that each was given. The column therefore simulates the amplifier's schematic until
 the loops bench finds another way to its operating point.
+
+**Accumulator gain 0.42 LSB at tt after the amplifier resize.** In every phi1 the accumulator's
+amplifier sits in unity feedback near 0.5 V, and in every phi2 it must climb back to the accumulated
+level, 1.27 V on a full-scale plane. With 6.25 uA in the load branch and the larger drains of the
+300/2 cascode on its output, P was still 2 mV short at the end of the last phi2, and that charge was
+lost when acc_t opened. The accumulator bench read 0.43 LSB nominal and up to 0.415 over mismatch,
+against 0.37. The load branch now carries 8 uA of the same 10 uA (XM4 256/4, bleed 32/2), and the
+row reads 0.19 to 0.37 LSB over the 8 samples, with no margin left. A 250 fF output capacitor made it
+worse (0.42 LSB). The price is the amplifier's gain at ff, 1.62 V and 105 C, which fell from 66.5 to
+64.6 dB at 1.29 V out.
