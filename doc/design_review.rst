@@ -208,6 +208,7 @@ the way and is now a row of the project's own.
        source and cascode share 0.33 V there and the cascode gate left the cascode below saturation.
      - serious
      - Bias PMOS units at half the density, a 300/2 PMOS cascode, a cascode gate generator that
-       leaves 0.13 to 0.23 V across the source, and a 30 um input. 66.46 dB now, the thinnest margin
-       of any gain figure.
+       leaves 0.13 to 0.23 V across the source, and a 30 um input gave 66.46 dB. The load branch then
+       went from 6.25 to 8 uA so that the accumulator settles its phi2 swing, and the crossing fell to
+       64.6 dB, so the row stands open in the pending list.
      - amp_ac, project row amp_dc_gain_fast_low_supply (ff_hot at 1.62 V, -40, 27 and 105 C)

@@ -59,7 +59,7 @@ on VCM, so the first conversion after reset starts from a settled state.
 | Block | Cell | Design |
 |---|---|---|
 | bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates that leave 0.13 to 0.23 V across the amplifier sources, and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
-| amplifier (x3) | `col_amp` | low-Vt NMOS input 30/1 in weak inversion, NMOS cascode 24/1, low-Vt PMOS cascode 300/2, PMOS source 200/4 carrying 6.25 uA, and 3.75 uA bled into the input drain; 11.4 uA at tt. Drawn as 171 x 20 um |
+| amplifier (x3) | `col_amp` | low-Vt NMOS input 30/1 in weak inversion, NMOS cascode 24/1, low-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 188 x 20 um |
 | accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 300 fF output compensation |
 | adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1 um (feedback) and 1.9 um (C2), whose channel charges cancel |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
@@ -176,7 +176,7 @@ three corners and one row on the cell alone.
 |---|---|---|---|---|
 | col_preamp | 42 x 17 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
 | col_comp | 117 x 33 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
-| col_amp | 171 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 75.36 / 72.23 / 77.54 dB | SIGNOFF PASS |
+| col_amp | 188 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 75.36 / 72.23 / 77.54 dB | SIGNOFF PASS |
 | col_adder | 94 x 42 | spread of the error over six input sets, at most 0.73 mV | 1.16 / 3.14 / 1.11 mV | not signed off |
 
 The column's benches simulate the extracted preamplifier and comparator. The amplifier's extracted
