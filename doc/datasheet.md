@@ -147,7 +147,7 @@ removes, and the settling time runs from the start of ph4 until the output stays
 
 | Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
 |---|---|---|---|---|---|---|
-| amp_ac (dc_gain_db) | 70.86 | 66.46 | 71.89 | 69.11 | 70.50 | 66 |
+| amp_ac (dc_gain_db) | 70.86 | 66.46, now 64.61 (open) | 71.89 | 69.11 | 70.50 | 66 |
 | amp_ac (phase_margin_deg) | 71.26 | 68.48 | 69.18 | 67.10 | 72.61 | 60 |
 | loops (phase_margin_deg) | 70.53 | 66.90 | 67.31 | 66.17 | 70.41 | 60 |
 | startup (ibias_ratio) | 0.99998 to 1.00000 | | | | | 0.95 to 1.05 |
@@ -159,8 +159,10 @@ removes, and the settling time runs from the start of ph4 until the output stays
 | driver (gap_ns, plate switches off before on) | 3.48 | 2.67 | 1.05 | 1.66 | 2.36 | above 0 |
 | driver (quiet_ns, summing switch open before plate gates move) | 1.84 | 1.47 | 1.17 | 2.88 | 0.97 | above 0 |
 
-The thinnest case is the amplifier's gain at (b), 66.46 dB at 1.28 V out in ph4 and 105 C, where the
-PMOS source and cascode share 0.33 V. The loops run at (b) and -40 C still needs dynamic gmin stepping
+The amplifier, loop and start-up figures were taken with 6.25 uA in the amplifier's load branch.
+Once it went to 8 uA for the accumulator's settling, the gain at (b) fell to 64.61 dB at 1.29 V out
+in ph4 and 105 C, where the PMOS source and cascode share 0.33 V. That case failed and stands open as
+a row of the project's own. Every other run passed. The loops run at (b) and -40 C still needs dynamic gmin stepping
 for its operating point, which converges.
 
 ## Layout
