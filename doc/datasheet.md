@@ -141,8 +141,8 @@ crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V (at -40, 27 and 
 names temperatures), (c) ff, 1.98 V, -40 C, (d) ss, 1.62 V, -40 C with resistors and capacitors low,
 and (e) ff, 1.98 V, 105 C with resistors and capacitors high. The amplifier, loop and start-up runs
 are on the final schematics of those blocks with the adder of the time, the comparator runs on its
-schematic before the layout, and the adder and driver runs on the final schematics. Every run
-passed. The adder's error is a fixed offset of about 3 mV per addition, which the calibration
+schematic before the layout, and the adder and driver runs on the schematics before the last
+amplifier change. The adder's error is a fixed offset of about 3 mV per addition, which the calibration
 removes, and the settling time runs from the start of ph4 until the output stays within 1.5 mV (half an LSB) of its final value.
 
 | Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
