@@ -22,26 +22,40 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone (`signoff run signoff/column.toml`, commit 04f416c, 2026-12-19), on the schematics with estimated wire loads. Nothing is drawn or extracted yet, and the noise is an estimate from .noise because ngspice has no periodic noise analysis. Items still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2837530 (2026-12-20,
+`signoff run signoff/column.toml`, SIGNOFF OPEN). The preamplifiers and comparators are simulated
+from their extracted layout (capacitance only). The amplifiers, the accumulator, the adders, the bias
+and the drivers are simulated as schematics, and the amplifier's schematic has no wire loads since
+it was drawn (see `signoff/pending`). The noise is an estimate from .noise, because ngspice has no
+periodic noise analysis. Items still open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.62 LSB (tt) | met, schematic |
-| error: weighted-sum error, every corner | at most 1.5 LSB | 0.96 LSB (ss_cold) | met, schematic |
-| input_range | at least 0.8 V | 0.818 V (ss_cold) | met, schematic |
-| residue_range | at least 0.8 V | 0.817 V (ss_cold) | met, schematic |
-| power, without the pixel model | at most 150 uW | 96.4 uW (tt) | met, schematic |
-| amp_dc_gain, every phase and temperature | at least 66 dB | 69.7 dB (ff_hot, 105 C) | met, schematic |
-| amp_phase_margin | at least 60 deg | 71.1 deg (ff_hot, -40 C) | met, schematic |
-| stability, every other loop | at least 60 deg | 60.8 deg (ss_cold, 105 C) | met, schematic |
-| startup, bias current after supply ramps | 0.95 to 1.05 | 0.99994 (ss_cold, 105 C) | met, schematic |
-| noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.170 LSB (ff_hot) | met, schematic |
-| offset_uncalibrated, 16 mismatch samples (stretch) | none | 9.9 to 10.4 LSB (tt) | measured, schematic |
-| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.29 LSB (tt) | met, schematic |
+| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.22 LSB, 0.30 before rounding | met |
+| error: weighted-sum error, every corner | at most 1.5 LSB | 0.89 LSB, 0.81 before rounding (ss_cold, forced -8/16) | met |
+| input_range | at least 0.8 V | 0.870 V (ss_cold) | met |
+| residue_range | at least 0.8 V | 0.836 V (ss_cold) | met |
+| power, without the pixel model | at most 150 uW | 100.2 uW (tt) | met |
+| amp_dc_gain, every phase, 0.41 to 1.29 V out | at least 66 dB | 68.35 dB (ss_cold, 105 C) | met |
+| amp_phase_margin | at least 60 deg | 69.1 deg (ss_cold, 105 C) | met |
+| stability, accumulator and preamplifier loops | at least 60 deg | 71.0 deg (ff_hot, -40 C) | met |
+| startup, bias current after supply ramps | 0.95 to 1.05 | 0.99993 (ss_cold, 105 C) | met |
+| noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.179 LSB (ff_hot) | met |
+| offset_uncalibrated, 16 mismatch samples (stretch) | none | 1.75 to 2.375 LSB (tt) | measured |
+| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.71 LSB (tt and ff_hot) | met |
+| error_random, random signed sums (project row) | at most 1.5 LSB | 0.92 LSB, 0.31 before rounding (ff_hot) | met |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.3698 LSB (tt), no margin | met |
+| comparator_trip, 16 mismatch samples (project row) | at most 50 mV | 3.9 mV (tt) | met |
+| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.375 LSB (tt, -40 C) | met |
+| amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 64.6 dB (ff, 1.62 V, 105 C) | open |
 | offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | not built |
 
-The column converts nine vectors at each corner (tests/cases/column_vectors.csv): a zero-weighted conversion whose raw word is written back as the offset word, one bright pixel with dark neighbours at +/-15/16, three random signed four-pixel sums, the two full-scale sums at +/-15/16, and two sums at +/-8/16 with force_mid set, which drive the adders to +/-Vr. One conversion takes 150 to 200 CPU-seconds at tt, which is over the two-minute goal (see doc/failures.md), and the CI run took 33.5 minutes on eight cores, over its 30-minute aim.
+The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
+own (DRC, LVS and one row on the cell alone, at the three corners), and the planted faults (a
+start-up device cut off from the bias, a missing via on the amplifier output) are caught. A
+conversion took about 220 CPU-seconds at tt with every core busy, over the 100-second goal, and the
+CI run took 33 min 46 s on eight cores and 227.7 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
 
 ## Running it
 

@@ -104,34 +104,47 @@ benches measure the delivered difference on the lines.
 
 ## Results
 
-The figures come from the CI run of commit 04f416c (`signoff run signoff/column.toml` on a clean
-clone), on the schematics with estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold
-(-40 C, 1.62 V, high R and C) and ff_hot (105 C, 1.98 V, low R and C).
+The figures come from the CI run of commit 2837530 (`signoff run signoff/column.toml` on a clean
+clone, 2026-12-20). The preamplifiers and comparators are simulated from their extracted layout,
+and every other block from its schematic. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V,
+high R and C) and ff_hot (105 C, 1.98 V, low R and C). The noise is an estimate from .noise.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Weighted-sum error, worst of eight vectors (LSB) | 0.62 | 0.96 | 0.41 | 1.5 |
-| Same, before rounding, from the last residue (LSB) | 0.25 | 1.22 | 0.33 | |
-| Span of pixel differences in met conversions (V) | 0.810 | 0.818 | 0.798 | 0.8 at ss_cold |
-| Span of adder outputs in met conversions (V) | 0.832 | 0.817 | 0.837 | 0.8 at ss_cold |
-| Power from VDDA and the references (uW) | 96.4 | 60.2 | 182.3 | 150 at tt |
-| Amplifier DC gain, worst phase and temperature (dB) | 70.96 | 69.78 | 69.71 | 66 |
-| Amplifier phase margin, worst phase and temperature (deg) | 72.1 | 72.9 | 71.1 | 60 |
-| Least phase margin of the accumulator and preamplifier loops (deg) | 63.4 | 60.8 | 64.5 | 60 |
-| Bias current after supply ramps over its forced value | 0.999999 | 0.99994 | 0.999996 | 0.95 to 1.05 |
-| Noise at the residue, estimate from .noise (LSB rms) | 0.137 | 0.110 | 0.170 | 0.25 |
-| CPU time of one conversion (s) | 202 | 201 | 204 | |
+| Weighted-sum error, bright and forced vectors (LSB) | 0.22 | 0.89 | 0.57 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.30 | 0.81 | 0.35 | |
+| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.71 | 0.65 | 0.71 | 1.5 |
+| Same, before rounding (LSB) | 0.32 | 0.21 | 0.38 | |
+| Weighted-sum error, random signed sums (LSB) | 0.58 | 0.82 | 0.92 | 1.5 |
+| Same, before rounding (LSB) | 0.27 | 0.64 | 0.31 | |
+| Span of pixel differences in met conversions (V) | 0.885 | 0.870 | 0.901 | 0.8 at ss_cold |
+| Span of adder outputs in met conversions (V) | 0.872 | 0.836 | 0.909 | 0.8 at ss_cold |
+| Settled accumulator output P, lowest and highest (V) | 0.443, 1.280 | 0.446, 1.268 | 0.440, 1.294 | |
+| Settled adder A output u, lowest and highest (V) | 0.439, 1.276 | 0.445, 1.265 | 0.435, 1.290 | |
+| Settled adder B output r, lowest and highest (V) | 0.426, 1.298 | 0.440, 1.276 | 0.419, 1.327 | |
+| Power from VDDA and the references (uW) | 100.2 | 63.3 | 187.0 | 150 at tt |
+| Amplifier DC gain, worst phase, level and temperature (dB) | 69.71 | 68.35 | 69.15 | 66 |
+| Amplifier phase margin, worst phase, level and temperature (deg) | 69.7 | 69.1 | 69.4 | 60 |
+| Least phase margin of the accumulator and preamplifier loops (deg) | 72.3 | 73.1 | 71.0 | 60 |
+| Bias current after supply ramps over its forced value | 0.99999 | 0.99993 | 0.99999 | 0.95 to 1.05 |
+| Noise at the residue, estimate from .noise (LSB rms) | 0.142 | 0.113 | 0.179 | 0.25 |
+| CPU time of one conversion, every core busy (s) | 216 | 229 | 219 | |
 
-At tt the raw offset of a single zero-weighted conversion is 9.9 to 10.4 LSB over 16 mismatch
-samples, and the accumulator's full-scale gain error is at most 0.29 LSB over 8 samples (referred to
-120 LSB of signal). The large raw offset comes mostly from the charge injected by the adders'
-summing-node switches, which the adder bench shows as a fixed error of 7 to 16 mV per addition
-(adder_error_mv at the three corners, from that bench run while the adder was designed). Calibration removes it, but it also uses up output
-swing: with force_mid at +8/16 adder B reaches 1.32 V at tt, and at ss_cold the forced and full-scale
-positive sums lose about 1 LSB before rounding.
+The power at ff_hot is over 150 uW because the bias current grows with temperature. The
+specification holds power at typical only.
 
-The CPU times were taken with every core of the machine busy. With four runs on eight cores a
-conversion took 147 s.
+Over mismatch at tt, the raw offset of a single zero-weighted conversion is 1.75 to 2.375 LSB (16
+samples), the accumulator's full-scale gain error is at most 0.3698 LSB referred to 120 LSB of
+signal (8 samples, limit 0.37 of the project's own, so no margin), and the comparators' trip points
+lie within 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at tt at -40, 27 and 105 C
+and reads 2.25, 1.875 and 1.75 LSB, so the raw offset moves by at most 0.375 LSB from 27 C. The make target `mismatch-column`, which converts the random signed sums
+over 8 mismatch samples at tt, was not run.
+
+The raw offset is small because the charges of the adders' two summing-node switches cancel (see the
+design failures), and the rest comes mostly from the accumulator. The start-up calibration is not
+built yet, so the rule for recalibration is not set here. With a drift of 0.375 LSB over the
+temperature range, a calibration taken at one temperature leaves at most that much at another one,
+while the offset depends on the height code through the accumulator's charge injection.
 
 ## Crossed corners
 
@@ -172,13 +185,14 @@ reading every device size from the schematics. Each cell is one row of devices i
 12 um, with substrate and well taps along the row, every net on a track of its own, and every port
 labelled on metal 2. The comparator's Ca, Cb and Ct units sit in a common-centroid row with dummies
 at both ends. Each drawn cell that is signed off has a configuration of its own, with the column's
-three corners and one row on the cell alone.
+three corners and one row on the cell alone. The figures of the signed-off cells come from the CI run
+of commit 2837530, and those of the adder from its drawing before the last amplifier change.
 
 | Cell | Size (um) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
 |---|---|---|---|---|
 | col_preamp | 42 x 17 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
 | col_comp | 117 x 33 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
-| col_amp | 188 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 75.36 / 72.23 / 77.54 dB | SIGNOFF PASS |
+| col_amp | 188 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 73.65 / 70.14 / 76.20 dB | SIGNOFF PASS |
 | col_adder | 94 x 42 | spread of the error over six input sets, at most 0.73 mV | 1.16 / 3.14 / 1.11 mV | not signed off |
 
 The column's benches simulate the extracted preamplifier and comparator. The amplifier's extracted
