@@ -12,6 +12,8 @@ import numpy as np  # noqa: E402
 
 import column_post as post  # noqa: E402
 
+# index of the forced +8/16 conversion in the column bench's vectors
+FORCED_POSITIVE = 2
 VECTOR = re.compile(r"^vector (\S+)\s+D\s+(-?\d+)\s+T/LSB\s+(-?[\d.]+)\s+error\s+([\d.]+)\s+unquantized\s+([-+\d.]+)")
 
 
@@ -68,7 +70,7 @@ def main(argv):
     try:
         reports = {corner: read_report((Path(folder) / "post.log").read_text()) for corner, folder in folders.items()}
         first = next(iter(folders.values()))
-        residue_plot(Path(first), 7, output / "residues_forced_positive.png")
+        residue_plot(Path(first), FORCED_POSITIVE, output / "residues_forced_positive.png")
         error_plot(reports, output / "error_per_vector.png")
     except (post.BenchError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)

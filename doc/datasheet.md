@@ -207,12 +207,17 @@ The drawn cells side by side, plotted by `tools/plot_layout.py` from the GDS tha
 
 ## Plots
 
-Both plots were made by `tools/plots.py` from the column bench runs of the CI run named above.
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit 2837530
+(schematic, with the preamplifiers and comparators extracted).
 
-![Adder outputs during the forced +8/16 conversion at tt](plots/residues_forced_positive.png)
+![Adder outputs during the forced +8/16 conversion at ss_cold](plots/residues_forced_positive.png)
 
-Adder outputs u and r during the forced +8/16 conversion at tt. force_mid holds d1 of cycle 1 at 0, so u and r reach VCM + Vr in cycle 1 and the cycles after it bring them back. The dotted lines are VREFN, VCM and VREFP. Between its uses each adder sits in unity feedback at its input level, near 0.55 V.
+Adder outputs u and r during the forced +8/16 conversion at ss_cold. force_mid holds d1 of cycle 1 at
+0, so u and r reach slightly past VCM + Vr (1.27 V) in cycle 1, and the cycles after it bring them
+back. The dotted lines are VREFN, VCM and VREFP. Between its uses each adder sits in unity feedback
+at its input level, near 0.55 V.
 
 ![Error of each vector at the three corners](plots/error_per_vector.png)
 
-Error of the 8-bit result, D - T/LSB, for each vector at the three corners. The red lines are the specification's 1.5 LSB.
+Error of the 8-bit result, D - T/LSB, for the bright and forced vectors of the column bench at the
+three corners. The red lines are the specification's 1.5 LSB.
