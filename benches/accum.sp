@@ -6,9 +6,9 @@ accum: accumulator gain over a full-scale bit plane, with the controller and the
 .include pixel.sp
 .include ../build/accum/pixels.inc
 
-* Devices whose terminals have not moved are not evaluated again. This saves a third of the run
-* time, and gave the same raw word as a run without it on a zero-weighted conversion at tt.
-.option bypass=1
+* No device bypass here. With bypass=1 the gain error of one sample moved by up to 0.15 LSB between
+* amplifiers that settle alike, while runs without it agree with reltol=1e-4 to 0.003 LSB.
+.option bypass=0
 
 VDDA VDDA 0 {vdd}
 VCM0 VCMS 0 0.85

@@ -25,8 +25,8 @@ XC3 MN VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7
 
 * PMOS cascode gate
 XC4 VBCP VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit
-XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same type and length as the amplifier cascode, about five times its density
-XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ triode drop that leaves 0.13 to 0.23 V across the amplifier source and splits 0.33 V between source and cascode at 1.29 V out on 1.62 V
+XC5 VBCP VBCP MP VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same type and length as the amplifier cascode, about four times its density
+XC6 MP VBCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode drop that splits 0.33 V at 1.29 V out on 1.62 V as 0.18 V source, 0.15 V cascode (ff, 105 C)
 
 * comparator preamplifier gate, a branch of its own
 * A preamplifier in compare mode rails its output and moves the gate charge of its PMOS loads.
@@ -36,7 +36,7 @@ XP3 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.5
 
 * decoupling of the cascode gates
 XD1 VSSA VBCN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF, holds VBCN against the kick from three amplifier cascodes
-XD2 VSSA VBCP VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF at typical, where VBCP near 1.1 V inverts it
+XD2 VDDA VBCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS to VDDA, because VBCP is now 0.38 to 0.9 V, where an NMOS to ground is depleted
 
 Cw_bp VBP VSSA 5f $ estimated wire load
 Cw_bn VBN VSSA 5f $ estimated wire load

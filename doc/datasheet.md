@@ -58,8 +58,8 @@ on VCM, so the first conversion after reset starts from a settled state.
 
 | Block | Cell | Design |
 |---|---|---|
-| bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates that leave 0.13 to 0.23 V across the amplifier sources, and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
-| amplifier (x3) | `col_amp` | low-Vt NMOS input 30/1 in weak inversion, NMOS cascode 24/1, low-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 188 x 20 um |
+| bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates (the PMOS one from standard-Vt devices), and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
+| amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 188 x 20 um |
 | accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 300 fF output compensation |
 | adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1 um (feedback) and 1.9 um (C2), whose channel charges cancel |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |

@@ -16,6 +16,12 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **Phase margin in unity feedback fell to 58 degrees.** A 240/4 bleed source and a 36 um NMOS cascode loaded X, whose pole then came close to the crossover. The bleed source is now 60/2, the same W/L with a quarter of the drain, and the cascode stays at 24 um, which is worth 4 degrees.
 
+**64.6 dB at 1.29 V out (ff, 1.62 V, 105 C) with 8 uA in the load branch.** The low-Vt PMOS cascode had 0.14 V across it and an output conductance of 14.7 uS at 11.5 uA, so its gm/gds was only 11. Moving the split with XC6 gained nothing (the old split was the best one), and a 400 um cascode or a 384/6 source added about 0.5 dB each. Feeding 6 uA into the input drain (14 uA through a 48/1 input) added 2.6 dB but left 57 degrees of phase margin in ph3. The cascode is now a standard-Vt PMOS with a standard-Vt gate generator (XC5 20/2, XC6 6/2). Its conductance at 0.15 V is 2.2 uS, and the worst gain at ff and 1.62 V is now 70.2 dB (70.3 dB or more at the locked corners). VBCP fell from about 1.15 V to 0.38 to 0.9 V, so its decoupling XD2 is now a PMOS to VDDA.
+
+**A 10 uA load branch did not pay for itself.** With XM4 at 320/4 (12 uA in the input) the accumulator at ss_cold improved from 0.95 to 0.46 LSB, but at tt it stayed at 0.32 LSB, the adder's errors moved 0.2 to 0.8 mV further from the ideal at every corner, and the worst gain fell by 0.9 dB. It is not kept. What the accumulator at tt does respond to is the input gm. A 48/1 input took its error from 0.31 to 0.27 LSB but left 64.8 degrees in ph3 at ff, 1.62 V and 105 C, and more input current for the same load (12 to 14 uA) left 57 to 62 degrees. The input is now 40/1, which gives 0.28 LSB and 65.7 degrees.
+
+**A capacitor on VBP seemed to fix the accumulator.** An ideal 30 pF from VBP to VDDA read 0.03 LSB at tt, 10 pF read 0.12 and 100 pF 0.18. Only the zero-weighted result moved, because the larger capacitor slows the bias drift after reset into the first conversion. It is not a fix and is not kept.
+
 ## Accumulator
 
 **Gain 5 % high on a full-scale bit plane.** Cs was wired straight to the summing node. After the last active slot the input plate switch opened while Cf was still in feedback, and its signal-dependent charge (7.7 mV on P at 0.59 V) went onto Cf. A switch (acc_t) now connects Cs to the summing node in active slots only, and its driver opens it before the plate switches.
@@ -97,6 +103,8 @@ transistors, 0.44 ns with four).
 gave 0.68 V of line difference at ss_cold and 0.88 V at ff_hot. A photocurrent that reaches 0.8 V at
 ss_cold would have driven the full-scale sums past 127 LSB and the forced residues past the output
 range at ff_hot. The memories are now fixed 50 fF capacitors, and the spread is 0.79 to 0.82 V.
+
+**Accumulator gain decided by device bypass.** With `.option bypass=1` the gain error of one mismatch sample moved by up to 0.15 LSB between amplifier variants that settle alike, and the pixel memories moved by 10 to 17 mV. Without bypass the same sample agrees with a run at reltol=1e-4 to 0.003 LSB. The accumulator bench now runs without bypass (about 45 s a sample in place of 30 s). Sample 2 at tt then reads 0.41 LSB with the earlier low-Vt cascode, where the bypassed bench had read 0.34, so the row was not met with margin but by chance. With the present amplifier the eight samples read 0.10 to 0.373 LSB, and sample 2 is still 0.003 LSB over. Most of the error is the accumulator's own, since an amplifier with twice every current still read 0.25 LSB on sample 1.
 
 ## Simulation time
 
