@@ -9,19 +9,21 @@ loops: accumulator and comparator preamplifier loops, broken at the summing node
 
 * one accumulator with its amplifier, loop broken between SUM (return) and IN (amplifier)
 * Tian's double injection: a series source for the voltage run, a shunt source for the current run.
-.subckt accum_loop VDDA VCM COLR COLS R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B load=50f servo=0 level=0.85 tie_near=0 tie_cs=0
+.subckt accum_loop VDDA VCM COLR COLS REF R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B load=50f servo=0 level=0.85 tie_near=0 tie_cs=0
 XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XACC VDDA 0 VCM COLR COLS RET OUT R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B col_accum
 XAMP VDDA 0 VBP VBCP VBCN IN OUT col_amp
 VINJ RET IN DC 0 AC {inject_v}
 IINJ 0 IN DC 0 AC {inject_i}
-* DC servo where the summing node has no DC path, open below 10 Hz
-* It holds the output within 1 mV of the level under test and is bounded, so it can't find a false
-* operating point. The nodesets let Newton converge without gmin stepping. With a 1e12 H
-* choke this steep servo still closed its own loop near 10 Hz and turned the phase by 360 degrees.
+* DC servo where the summing node has no DC path, open above about 1 Hz
+* The input follows the output at unit slope around REF, the input level of an amplifier in unity
+* feedback, so the output lands within a fraction of a millivolt of the level under test. The tanh
+* bounds the input to REF +/- 0.2 V, because an unbounded servo found a false point with the
+* summing node near -1 V and the feedback switch conducting. A sigmoid of slope 100 V/V stalled
+* Newton once the amplifier was extracted.
 LSERVO IN SERVO 1e15
 RSERVO SERVO SERVODRIVE {servo > 0.5 ? 1 : 1e15}
-ESERVO SERVODRIVE 0 vol='0.35 + 0.4/(1 + exp(-1000*(V(OUT) - level)))'
+ESERVO SERVODRIVE 0 vol='V(REF) + 0.2*tanh(5*(V(OUT) - level))'
 * next stage: adder A's C1 and two comparator inputs while P is held, wiring otherwise
 CLOAD OUT 0 {load}
 
@@ -35,7 +37,8 @@ LPLATE xacc.a PLATETIE 1e12
 RPLATE PLATETIE VCM {tie_cs > 0.5 ? 1 : 1e15}
 LTOP xacc.top TOPTIE 1e12
 RTOP TOPTIE VCM {tie_cs > 0.5 ? 1 : 1e15}
-.nodeset v(in)=0.55 v(out)={servo > 0.5 ? level : 0.55}
+* An amplifier in unity feedback needed gmin stepping unless its input drain x was set as well.
+.nodeset v(in)=0.5 v(out)={servo > 0.5 ? level : 0.5} v(xamp.x)=0.1
 .ends accum_loop
 
 * one comparator preamplifier in auto-zero, loop broken between X (return) and the preamplifier input
@@ -68,41 +71,46 @@ VIN0 INS 0 0.85
 RIN INS IN 1k
 CIN IN 0 200f
 
+* servo reference, the input level of an amplifier in unity feedback
+XREFBIAS VDDA 0 REFVBP REFVBCP REFVBCN REFVBN REFVBPC col_bias
+XREFAMP VDDA 0 REFVBP REFVBCP REFVBCN REF REF col_amp
+.nodeset v(ref)=0.5 v(xrefamp.x)=0.1
+
 * comparator preamplifiers in auto-zero, upper and lower
 XCU VDDA VCM REFP IN HI 0 comp_loop
 XCL VDDA VCM REFN IN HI 0 comp_loop
 
 * phi1: unity feedback, Cf near plates tied to VCM for DC only, far plates on VCM, Cs on COLR
-XL10 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 0 HI 0 HI 0 HI accum_loop load=50f tie_near=1
-XL11 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 0 HI 0 HI accum_loop load=50f tie_near=1
-XL12 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 0 HI accum_loop load=50f tie_near=1
-XL13 VDDA VCM COLR COLS HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 HI 0 accum_loop load=50f tie_near=1
+XL10 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 0 HI 0 HI 0 HI accum_loop load=50f tie_near=1
+XL11 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 0 HI 0 HI accum_loop load=50f tie_near=1
+XL12 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 0 HI accum_loop load=50f tie_near=1
+XL13 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 HI 0 accum_loop load=50f tie_near=1
 * phi2: Cf in feedback, Cs on COLS
-XL200 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
-XL201 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
-XL202 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
-XL210 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
-XL211 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
-XL212 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
-XL220 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.41
-XL221 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.85
-XL222 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=1.29
-XL230 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.41
-XL231 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.85
-XL232 VDDA VCM COLR COLS 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=1.29
+XL200 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
+XL201 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
+XL202 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
+XL210 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
+XL211 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
+XL212 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
+XL220 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.41
+XL221 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=0.85
+XL222 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=50f servo=1 level=1.29
+XL230 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.41
+XL231 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=0.85
+XL232 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=50f servo=1 level=1.29
 * hold: Cf in feedback, Cs plates tied to VCM for DC only, P loaded by adder A and both comparators
-XL300 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
-XL301 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
-XL302 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
-XL310 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
-XL311 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
-XL312 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
-XL320 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
-XL321 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
-XL322 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
-XL330 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.41 tie_cs=1
-XL331 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.85 tie_cs=1
-XL332 VDDA VCM COLR COLS 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL300 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL301 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL302 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL310 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL311 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL312 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 0 HI 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL320 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL321 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL322 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 0 HI accum_loop load=350f servo=1 level=1.29 tie_cs=1
+XL330 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.41 tie_cs=1
+XL331 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=0.85 tie_cs=1
+XL332 VDDA VCM COLR COLS REF 0 HI 0 HI 0 HI 0 HI 0 HI 0 0 HI HI 0 HI 0 HI 0 accum_loop load=350f servo=1 level=1.29 tie_cs=1
 
 .control
 set num_threads=1

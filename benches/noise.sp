@@ -27,13 +27,14 @@ RCOLR colr_s COLR 1k
 VCOLS cols_s 0 0.85
 RCOLS cols_s COLS 1k
 
-* The other two amplifiers load the bias as in the column.
+* bias loaded by two more amplifiers, for the input capacitance run
 .subckt bias_set VDDA VBP VBCP VBCN
 XBIAS VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
 CLO1 LO1 0 0.5p
 CLO2 LO2 0 0.5p
+.nodeset v(lo1)=0.5 v(lo2)=0.5 v(xl1.x)=0.1 v(xl2.x)=0.1
 .ends bias_set
 
 * next stage: an adder's C1 through its input gate and the Ca or Cb of both comparators
@@ -73,41 +74,49 @@ ES S2 BASE OUT 0 1
 VBASE BASE 0 {-shift}
 .ends servo
 
-* accumulator with its amplifier, bias and load
-.subckt acc_stage VDDA VCM COLR COLS R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B on=0 load=0
-XB VDDA VBP VBCP VBCN bias_set
+* accumulator with its amplifier and load
+.subckt acc_stage VDDA VCM COLR COLS VBP VBCP VBCN R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B on=0 load=0
 XACC VDDA 0 VCM COLR COLS SUM OUT R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B col_accum
 XAMP VDDA 0 VBP VBCP VBCN SUM OUT col_amp
 XNEXT VDDA OUT next_stage on={load}
 XSV SUM OUT servo on={on}
+* near the operating point, the input drain x included, so that Newton needs no gmin stepping
+.nodeset v(sum)=0.5 v(out)={on > 0.5 ? 0.5 + shift : 0.5} v(xamp.x)=0.1
 .ends acc_stage
 
-* adder with its amplifier, bias and load
-.subckt add_stage VDDA VREFP VCM VREFN IN1 IN3 I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB on=0 load=0
-XB VDDA VBP VBCP VBCN bias_set
+* adder with its amplifier and load
+.subckt add_stage VDDA VREFP VCM VREFN VBP VBCP VBCN IN1 IN3 I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB on=0 load=0
 XADD VDDA 0 VREFP VCM VREFN IN1 IN3 SUM OUT I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB col_adder
 XAMP VDDA 0 VBP VBCP VBCN SUM OUT col_amp
 XNEXT VDDA OUT next_stage on={load}
 XSV SUM OUT servo on={on}
+.nodeset v(sum)=0.5 v(out)={on > 0.5 ? 0.5 + shift : 0.5} v(xamp.x)=0.1
 .ends add_stage
+
+* Each bias feeds three amplifiers, as in the column. A bias of its own for every configuration,
+* loaded by two idle amplifiers, gave the same figures with three times the devices.
+XBIAS1 VDDA 0 VBP1 VBCP1 VBCN1 VBN1 VBPC1 col_bias
+XBIAS2 VDDA 0 VBP2 VBCP2 VBCN2 VBN2 VBPC2 col_bias
+XBIAS3 VDDA 0 VBP3 VBCP3 VBCN3 VBN3 VBPC3 col_bias
+XBIAS4 VDDA 0 VBP4 VBCP4 VBCN4 VBN4 VBPC4 col_bias
 
 * accumulator configurations at H = 1 (suffix 1) and H = 4 (suffix 4)
 * controls: R RB S SB Z ZB FB N T FO FOB FZ FZB H1 H1B H2 H2B H3 H3B
-XRESET1 VDDA VCM COLR COLS VDDA 0 0 VDDA 0 VDDA VDDA VDDA VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA acc_stage
-XPHI11 VDDA VCM COLR COLS VDDA 0 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA acc_stage
-XPHI21 VDDA VCM COLR COLS 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA acc_stage on=1
-XHOLD1 VDDA VCM COLR COLS 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA acc_stage on=1 load=1
-XRESET4 VDDA VCM COLR COLS VDDA 0 0 VDDA 0 VDDA VDDA VDDA VDDA 0 VDDA VDDA 0 VDDA 0 VDDA 0 0 VDDA acc_stage
-XPHI14 VDDA VCM COLR COLS VDDA 0 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA 0 0 VDDA acc_stage
-XPHI24 VDDA VCM COLR COLS 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VDDA 0 0 VDDA VDDA 0 VDDA 0 0 VDDA acc_stage on=1
-XHOLD4 VDDA VCM COLR COLS 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 0 VDDA VDDA 0 VDDA 0 0 VDDA acc_stage on=1 load=1
+XRESET1 VDDA VCM COLR COLS VBP1 VBCP1 VBCN1 VDDA 0 0 VDDA 0 VDDA VDDA VDDA VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA acc_stage
+XPHI11 VDDA VCM COLR COLS VBP1 VBCP1 VBCN1 VDDA 0 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA acc_stage
+XPHI21 VDDA VCM COLR COLS VBP1 VBCP1 VBCN1 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA acc_stage on=1
+XHOLD1 VDDA VCM COLR COLS VBP2 VBCP2 VBCN2 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA acc_stage on=1 load=1
+XRESET4 VDDA VCM COLR COLS VBP2 VBCP2 VBCN2 VDDA 0 0 VDDA 0 VDDA VDDA VDDA VDDA 0 VDDA VDDA 0 VDDA 0 VDDA 0 0 VDDA acc_stage
+XPHI14 VDDA VCM COLR COLS VBP2 VBCP2 VBCN2 VDDA 0 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA VDDA 0 VDDA 0 VDDA 0 0 VDDA acc_stage
+XPHI24 VDDA VCM COLR COLS VBP3 VBCP3 VBCN3 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VDDA 0 0 VDDA VDDA 0 VDDA 0 0 VDDA acc_stage on=1
+XHOLD4 VDDA VCM COLR COLS VBP3 VBCP3 VBCN3 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 0 VDDA VDDA 0 VDDA 0 0 VDDA acc_stage on=1 load=1
 
 * adder phases, decision d = 0 in ph2
 * controls: I1 I1B I3 I3B Z ZB P PB N NB O OB FB B CO COB CZ CZB
-XPH1 VDDA VREFP VCM VREFN VCM VCM VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VDDA 0 VDDA VDDA 0 add_stage
-XPH2 VDDA VREFP VCM VREFN VCM VCM 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA add_stage on=1
-XPH3 VDDA VREFP VCM VREFN VCM VCM 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA VDDA 0 add_stage
-XPH4 VDDA VREFP VCM VREFN VCM VCM 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA 0 add_stage on=1 load=1
+XPH1 VDDA VREFP VCM VREFN VBP3 VBCP3 VBCN3 VCM VCM VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VDDA 0 VDDA VDDA 0 add_stage
+XPH2 VDDA VREFP VCM VREFN VBP4 VBCP4 VBCN4 VCM VCM 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA add_stage on=1
+XPH3 VDDA VREFP VCM VREFN VBP4 VBCP4 VBCN4 VCM VCM 0 VDDA VDDA 0 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA VDDA 0 add_stage
+XPH4 VDDA VREFP VCM VREFN VBP4 VBCP4 VBCN4 VCM VCM 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA 0 add_stage on=1 load=1
 
 * DC ties for plates that float in a configuration; open above a few hertz
 LTIE1 xphi11.xacc.near xphi11.sum 1e12
@@ -124,6 +133,7 @@ XPA VDDA 0 PBP PBCP PBCN PIN POUT col_amp
 LPA PIN POUT 1e12
 CPA POUT 0 0.5p
 IPA 0 PIN dc 0 ac 1
+.nodeset v(pin)=0.5 v(pout)=0.5 v(xpa.x)=0.1
 
 * Frozen quantities referred to the stage output. The amplifier's input capacitance
 * sits on the summing node, so a summing-node sample also freezes cpar times its voltage.
@@ -231,7 +241,7 @@ set adder3 = "$&onoise_total"
 destroy all
 noise v(xph4.out) VVCM dec 20 10k 10G 1
 set adder4 = "$&onoise_total"
-let resistor = onoise_total_r.xph4.xb.xbias.xr1.rbody
+let resistor = onoise_total_r.xbias4.xr1.rbody
 set resistor = "$&resistor"
 destroy all
 
