@@ -2,6 +2,7 @@
 # Generates doc/plots/layout.png, the drawn cells side by side, from the GDS in build/gds
 import argparse
 import os
+import tomllib
 
 import klayout.db as db
 import matplotlib
@@ -38,20 +39,22 @@ def polygons(layout, cell, layer):
     return result
 
 
-# cells with a configuration of their own, which signs off the drawing
-def signed_off(folder, names):
-    return {name for name in names if os.path.exists(os.path.join(folder, name + ".toml"))}
+# cells that the column's configuration simulates as extracted from their drawing
+def taken_as_drawn(config):
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout")}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots/layout.png")
-    parser.add_argument("--configs", default="signoff")
+    parser.add_argument("--config", default="signoff/column.toml")
     args = parser.parse_args()
 
     cells = [name for name in CELLS if os.path.exists(os.path.join(args.gds, name + ".gds"))]
-    drawn = signed_off(args.configs, cells)
+    drawn = taken_as_drawn(args.config)
     figure, axis = plt.subplots(figsize=(12, 3.2))
     tallest = 0.0
     offset = 0.0
@@ -70,7 +73,7 @@ def main():
                 shown.add(label)
         title = f"{name}\n{box.width():.0f} x {box.height():.0f} um"
         if name not in drawn:
-            title += "\nnot signed off"
+            title += "\nschematic in the column"
         axis.text(offset + box.width() / 2, box.height() + 2, title, ha="center", va="bottom", fontsize=8)
         tallest = max(tallest, box.height())
         offset += box.width() + 10

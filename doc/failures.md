@@ -164,12 +164,51 @@ drifts for about 3 us after the operating point.
 **Extracted amplifier stalls the static benches.** With the drawn col_amp in the column's
 configuration, every loops run lost its operating point: dynamic and true gmin stepping and source
 stepping failed, the transient fallback left every servoed output off its level, and a run took over
-ten minutes. The noise bench slowed the same way. The schematic amplifier converges in 30 s. The
-extracted amplifier sits within 4 mV of the schematic one in unity feedback, so the circuit is not at
-fault, but its 25-finger cascode and source make the Newton start fragile. Nodesets on the inner nets
-x and y, a nodeset on the input at its real level, and `rshunt` were tried on one loops run at tt,
-and none converged in the one to two CPU-minutes that each was given. The column therefore simulates the amplifier's schematic until
-the loops bench finds another way to its operating point.
+ten minutes. The noise bench needed dynamic gmin stepping for each of its 17 operating points and took
+six minutes. The extracted amplifier itself is fine. Its coupling capacitors are open at DC, but they
+change the matrix and its pivot order, and leaving out one 0.02 fF capacitor from IN to VBCN let four
+loops that had failed together converge in 18 iterations. Newton was close to failing on the
+schematic as well, for two reasons. The loops servo was a sigmoid of slope 100 V/V around the level, flat a
+few millivolts away, so Newton got no direction from it. The servo now moves the input at unit slope
+around REF, the input level of an amplifier in unity feedback, bounded to REF +/- 0.2 V by a tanh, and
+every output lands within 0.25 mV of its level. Without the bound the servo found a false point with
+the summing node near -1 V and the feedback switch conducting. Second, an amplifier in unity feedback
+needed gmin stepping from its nodesets unless the input drain x was set as well (0.1 V). Every loops
+run now converges directly, in 16 to 27 iterations at the three corners and three temperatures (about
+56 CPU-seconds a run with the extracted amplifier), and so does every operating point of the noise
+bench. The noise bench also had a bias with two idle load amplifiers for each of its 12
+configurations. Each bias now feeds three configurations, as in the column. The figure moved by 0.01 %,
+and a run takes 12 s on the schematic (80 s before) and 45 s extracted (six minutes before). On the
+schematic the loops bench gives the same margins as with the old servo (72.25 against 72.27 degrees at
+tt). The extracted amplifier costs about 2 degrees in every corner (70.1, 71.2 and 68.7 degrees at
+tt, ss_cold and ff_hot, against 72.2, 73.1 and 71.0), which is its wiring, not the bench. Only the
+crossing of ff, 1.62 V and -40 C still needs dynamic gmin stepping (1126 iterations), which converges.
+
+**Adder drawn in facing rows.** The NMOS and PMOS halves of each transmission gate were at the two
+ends of one row, so A, C and OUT ran across the whole cell. The PMOS row now faces the NMOS row across
+the channel, each PMOS over its NMOS partner, the C switches sit next to the quiet devices and nearest
+C2, and the gate nets run in channels of their own outside the rows. The wiring besides the
+capacitors' own fringe fell from 38 to 36 fF on A, from 30 to 22 fF on C and from 24 to 16 fF on OUT.
+The error spread over six sets hardly moved with it, and removing the extracted wiring piece by piece
+showed why. Without any wiring the drawn adder gives the schematic's spread. The wiring on A, C and
+OUT adds 0.01 mV at tt and at most 0.14 mV at ss_cold. About 0.4 fF from the summing nodes to other
+nets, most of it SUM to NB2 across XSB, SUM to C and SUM to OUT, added 0.45 mV at tt, because its
+charge follows the ph2 swing. The VCM shield between the NB2 and SUM tracks now runs their whole length
+(SUM to NB2 0.17 to 0.05 fF), and C is wired over the capacitor row, 3 um above it, instead of through
+the channel under the SUM stub (SUM to C 0.08 to 0.02 fF). The spread is still over the 0.73 mV share,
+already as a schematic:
+
+| Spread about the mean offset, mV | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic with the estimated wire loads | 1.01 | 1.44 | 0.78 |
+| one-row drawing | 1.43 | 2.05 | 1.29 |
+| facing rows, shield and C over the capacitors | 1.22 | 1.73 | 1.06 |
+
+The adder bench now lets five input sets pass before it measures six, because the cascode gates of
+the three amplifiers drift for about 3 us after the operating point, and it prints the spread about
+the mean (adder_spread_mv), which the start-up calibration cannot remove. In every run the 0.45 V set
+lands highest and the 1.25 V set lowest, with 1.5 to 5 mV/V of slope, and the schematic shows the
+same trend, so what is left scales with the output level and does not come from the drawing.
 
 **Accumulator gain 0.42 LSB at tt after the amplifier resize.** In every phi1 the accumulator's
 amplifier sits in unity feedback near 0.5 V, and in every phi2 it must climb back to the accumulated
