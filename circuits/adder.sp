@@ -34,9 +34,4 @@ XSCON C CO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16
 XSCOP C COB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS
 XSCZN C CZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ double width for the 400 fF of C2
 XSCZP C CZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS
-
-Cw_sum SUM VSSA 3f $ estimated wire load
-Cw_a A VSSA 4f $ estimated wire load
-Cw_nb2 NB2 VSSA 2f $ estimated wire load
-Cw_c C VSSA 4f $ estimated wire load
 .ends col_adder
