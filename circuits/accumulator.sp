@@ -3,7 +3,13 @@
 
 * input capacitor Cs
 * One 100 fF unit (7 x 7 um MIM) keeps the 3-sigma Cs/Cf mismatch near 0.2 %, which a 50 fF unit does not.
-XCS A TOP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCS PLATE TOP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* plate filter
+* The next row is selected on the clock edge that ends phi2, and the column lines step by up to 14 mV
+* about a nanosecond before XMN and XMT open. Through Cs that step reached Cf, differently on COLR and
+* on COLS, and cost 0.2 mV of P a slot. About 3 ns here holds the plate until the summing node is open.
+XRP A PLATE VSSA sky130_fd_pr__res_high_po w=0.35 l=28 $ 29 kOhm, settles in phi1 far inside the dead-zone gates
 
 * Cs to the summing node, in active slots only
 * It opens ahead of the plate switches after the last slot, so that their charge never reaches the held P.
@@ -70,11 +76,13 @@ XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 
 * output compensation
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
-* load its phase margin there is about 52 degrees.
-XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF, and no more, because the output slews up by 0.7 V in every phi2
+* load its phase margin there is about 52 degrees. The plate filter keeps Cs off the summing
+* node at the crossover, so 150 fF now leaves 66.9 degrees at ff, 1.62 V and -40 C.
+XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, since P slews up by 0.7 V in every phi2 and at ss_cold that climb takes the whole phase
 
 * estimated wire loads
 CWA A VSSA 8f
+CWPLATE PLATE VSSA 3f
 CWSUM SUM VSSA 4f
 CWTOP TOP VSSA 3f
 CWNEAR NEAR VSSA 6f

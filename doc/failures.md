@@ -44,6 +44,10 @@ have a bias branch of their own (VBPC).
 
 **Phase margin of phi2 at H = 8 was 54 degrees (ss, 105 C).** The whole of Cf charges through the near switch XMN, which was minimum size, and its resistance with the summing-node capacitance made a second pole near the crossover. It is now 2 um wide. The feedback switch of phi1 is 3 um for the same reason, and the far-plate gate to the output is twice as wide, since at H = 8 near 0.85 V at ss and -40 C both its devices are weak. Every loop now has 66 degrees or more at every corner and crossing. The wider XMN and XMFB undo the minimum sizes of the offset entry above. That entry's cause is gone, since a zero bit now samples COLR and the source behind Cs is a column line in every slot, but the raw offset with the wider switches is taken from the offset and drift benches, not from that entry.
 
+**Gain 0.2 % low on a full-scale plane, whatever the amplifier.** We read SUM, NEAR, A and P at every phase edge of the accumulator bench at tt. Every slot after the first lost 0.21 mV of P against the zero-weighted conversion, and the opening of XMT after the last slot lost another 0.21 mV, while P had settled to within 0.02 mV before every edge but the last. The controller selects the next row on the same clock edge that ends phi2, and the column lines step about a nanosecond before the drivers open XMN and XMT (COLR by -8 to -14 mV, COLS by +3 mV). Through Cs that step reached Cf before the summing node let go, with opposite signs on COLR (zero bit) and COLS (full scale). A 29 kOhm poly resistor now sits between the sign unit and Cs, so the plate follows the lines with a time constant of about 3 ns. Nominal at tt the error fell from 0.253 to 0.065 LSB (0.055 with an ideal 50 kOhm, 0.066 with 20 kOhm), and each slot now adds exactly the ideal step. The resistor isolates Cs from the summing node near the crossover, and with the 300 fF output capacitor the worst margin at ss_cold and ff_hot was 70.7 degrees (phi1, ff_hot, -40 C). Its thermal noise raised the noise row at ff_hot from 0.179 to 0.209 LSB.
+
+**Full-scale plane still 1 LSB off at ss_cold.** With the plate filter the two ss_cold samples read 1.023 and 0.636 LSB. P slews at 2.9 mV/ns there and is still 11 mV short of the summing-node level at the end of the fourth phi2, and Cs leaves with that charge. The extra phi1 margin from the plate filter pays for a smaller output capacitor. At 240, 200 and 150 fF the nominal ss_cold error was 0.75, 0.65 and 0.51 LSB (0.96 at 300 fF), and the worst phi1 margin 68.1 degrees at 200 fF and 66.9 at 150 fF (ff, 1.62 V, -40 C). XCC is now 150 fF. Over mismatch the row reads 0.031 to 0.237 LSB at tt, ss_cold samples 1 and 2 read 0.571 and 0.443, and ff_hot samples 1 and 2 read 0.104 and 0.239. The noise row at ff_hot is 0.211 LSB. What is left at ss_cold is the load-branch current of the amplifier.
+
 ## Adder
 
 **Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
