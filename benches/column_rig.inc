@@ -3,8 +3,8 @@
 .include ../circuits/column.sp
 .include pixel.sp
 
-* Devices whose terminals have not moved are not evaluated again. This saves a third of the run
-* time, and gave the same raw word as a run without it on a zero-weighted conversion at tt.
+* Devices whose terminals have not moved are not evaluated again. This saves a fifth of the run
+* time at tt, but moves the raw words by up to 11 counts against a run without it.
 .option bypass=1
 
 * supplies and references

@@ -106,7 +106,7 @@ devices. Three changes were tried, each on the same six microseconds of the colu
 
 | Attempt | Effect | Kept |
 |---|---|---|
-| `.option bypass=1`, so that devices whose terminals have not moved are not evaluated again | device load time 31 % lower, and the same raw word on a zero-weighted conversion | yes |
+| `.option bypass=1`, so that devices whose terminals have not moved are not evaluated again | device load time 31 % lower; on whole conversions it shifts the raw words (below) | yes |
 | 1 ns edges on the clock and the controller bridges, 20 ns maximum step | 9 % fewer time points | yes |
 | `reltol=2e-3` | 26 % fewer time points, but the accumulator's gain error moved by 0.1 LSB | no |
 
@@ -120,6 +120,56 @@ by only 4 to 5 %. Neither is kept.
 **Gear integration made it slower.** `.option method=gear` on one zero-weighted conversion at tt took
 24,200 time points (5,900 rejected) and 428 CPU-seconds, against 18,000 (4,100 rejected) and 335 with
 the default trapezoidal rule on the same loaded machine. It is not kept.
+
+**Bypass shifts the raw words, and the column's figures hold to no better than a few tenths of an LSB.**
+We ran the column bench with `.option bypass=0` as a reference at tt and ss_cold. At tt it gave raw
+words 23, 289, 562 and -511, against 15, 280, 551 and -519 with bypass, so bypass moves them by 8 to 11
+counts. A bypassed device keeps its charges from the last evaluation, and the held nodes carry that
+error through the conversion. Most of the shift is common to the four vectors and cancels in the
+weighted-sum errors. The figures also depend on numerical noise. With the KLU solver alone, which
+solves the same equations, every raw word changed by 1 or 2 counts and the unquantized errors
+moved by up to 0.064 LSB. Newton stops within reltol (0.85 mV at VCM), and the conversion doubles its
+residue in each of its eight cycles, so the zero-weighted conversion spreads over 1.9 to 3.2 LSB across
+the runs below. A change of solver, step control or bypass therefore cannot hold every raw word, and
+none of them is kept.
+
+**KLU and the XSPICE trtol.** ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
+device is present, which more than doubles the time points. `set xtrtol=7` in the deck's .control section
+restores 7, and `.option klu` replaces the sparse solver. One zero-weighted conversion at tt
+(offset bench, load average 4 to 7):
+
+| Options | CPU-s | Time points (rejected) | Newton iterations | Raw, final | Offset, unquantized |
+|---|---|---|---|---|---|
+| default (sparse, bypass, trtol 1) | 261 | 17,948 (4,092) | 64,282 | 15, -1 | 1.86 LSB |
+| KLU | 205 | 17,994 (4,086) | 64,556 | 16, 0 | 2.00 LSB |
+| xtrtol=7 | 132 | 8,090 (1,041) | 31,045 | 24, 0 | 3.01 LSB |
+| KLU, xtrtol=7 | 95 | 8,072 (1,036) | 30,896 | 22, 0 | 2.74 LSB |
+| KLU, xtrtol=7, no bypass | 129 | 8,076 (1,036) | 29,681 | 26, 0 | 3.20 LSB |
+| no bypass | 318 | 17,764 (4,046) | 60,571 | 23, -1 | 2.89 LSB |
+| KLU, reltol=1e-4 | 413 | 37,380 (8,608) | 125,484 | 22, 0 | 2.79 LSB |
+| KLU, reltol=1e-4, xtrtol=7 | 231 | 20,561 (4,587) | 73,748 | 23, -1 | 2.87 LSB |
+
+KLU cuts the factor and solve time from 68 to 29 seconds, and the matrix load stays the larger part
+(145 of 207 seconds). On the column bench (four conversions) the figures were:
+
+| Options | Corner | CPU-s per conversion | Raw words | Unquantized error, bright / +15/16 / -15/16 | error_lsb |
+|---|---|---|---|---|---|
+| default | tt | 227 | 15, 280, 551, -519 | -0.069, +0.011, +0.302 | 0.218 |
+| KLU | tt | 194 | 16, 281, 553, -517 | -0.033, -0.014, +0.366 | 0.112 |
+| KLU, xtrtol=7 | tt | 99 | 22, 289, 562, -510 | +0.293, +0.581, +0.442 | 1.071 |
+| KLU, xtrtol=7, no bypass | tt | 115 | 26, 292, 564, -509 | +0.064, +0.006, +0.467 | 0.298 |
+| no bypass | tt | 308 | 23, 289, 562, -511 | -0.079, -0.022, +0.519 | 0.427 |
+| default | ss_cold | 260 | 7, 270, 534, -513 | +0.185, -0.047, +0.810 | 0.888 |
+| KLU, xtrtol=7 | ss_cold | 84 | 9, 269, 536, -512 | -0.113, +0.027, +0.539 | 0.764 |
+| KLU, xtrtol=7, no bypass | ss_cold | 114 | 12, 271, 540, -512 | -0.267, -0.107, +0.610 | 1.077 |
+| no bypass | ss_cold | 280 | 13, 274, 541, -511 | -0.173, -0.202, +0.541 | 1.111 |
+
+The machine was shared with other runs (load average 3 to 10). Power agreed within 0.12 uW and the settled extremes
+of p, u and r within 12 mV over the runs of a corner. With bypass and xtrtol=7 together, the
+error of the full-scale sum at tt grew to 1.07 LSB, so that pair is not a candidate. KLU with xtrtol=7
+and no bypass stays within 3 raw counts and 0.15 LSB of the reference at tt, and within 3 counts and
+0.1 LSB at ss_cold, which is closer than the default run, in half its time. It is not kept, because
+its raw words differ from the default run's.
 
 ## Layout
 
