@@ -3,9 +3,10 @@
 .include ../circuits/column.sp
 .include pixel.sp
 
-* Devices whose terminals have not moved are not evaluated again. This saves a fifth of the run
-* time at tt, but moves the raw words by up to 11 counts against a run without it.
-.option bypass=1
+* solver
+* No device bypass, because it moved the raw words by up to 11 counts against a run without it.
+* KLU factors the column's matrix in about a third of the sparse solver's time.
+.option bypass=0 klu
 
 * supplies and references
 * The references come from the chip through 50 Ohm and its local decoupling.
