@@ -26,9 +26,9 @@ XMZP A ZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.
 
 * unity feedback
 * Summing node near 0.5 V, so a low-Vt NMOS alone conducts at every corner. Its resistance and the
-* summing-node capacitance form the second pole of phi1. With the extracted amplifier 3 um left
-* 64.5 degrees at ff_hot, and 4.5 um with 180 fF on OUT gives 66.
-XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* summing-node capacitance form the second pole of phi1. A wider switch helps that margin, but at
+* 4.5 um its channel charge doubled the raw offset, so the margin comes from the output capacitor.
+XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Cf near plates to the summing node
 * The whole of Cf charges through this switch, so at H = 8 its resistance sets the phase margin of
@@ -79,7 +79,7 @@ XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
 * load its phase margin there is about 52 degrees. The plate filter keeps Cs off the summing
 * node at the crossover, so 150 fF now leaves 66.9 degrees at ff, 1.62 V and -40 C.
-XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 $ 180 fF, since P slews up by 0.7 V in every phi2 and at ss_cold that climb takes the whole phase
+XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF for 66 degrees in phi1 with the extracted amplifier, and no more, because P climbs 0.7 V in every phi2 and at ss_cold that takes the whole phase
 
 * estimated wire loads
 CWA A VSSA 8f

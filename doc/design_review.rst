@@ -191,8 +191,8 @@ the real-number model and the controller's own bench, which are not built yet.
      - not built yet (model)
 
 Each block's shortest bench was also run outside CI at the crossings of process, supply, temperature
-and passives that the locked corners leave out (the datasheet lists every run). One case failed on
-the way and is now a row of the project's own.
+and passives that the locked corners leave out (the datasheet lists every run). Two cases failed on
+the way. The first is now a row of the project's own, and the second is listed here.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +207,19 @@ the way and is now a row of the project's own.
      - Fast devices at 1.62 V and 105 C: the amplifier gave 60.6 dB at 1.29 V out, because its PMOS
        source and cascode share 0.33 V there and the cascode gate left the cascode below saturation.
      - serious
-     - Bias PMOS units at half the density, a 300/2 PMOS cascode, a cascode gate generator that
-       leaves 0.13 to 0.23 V across the source, and a 30 um input gave 66.46 dB. The load branch then
-       went from 6.25 to 8 uA so that the accumulator settles its phi2 swing, and the crossing fell to
-       64.6 dB, so the row stands open in the pending list.
+     - Bias PMOS units at half the density, a 300/2 PMOS cascode and a cascode gate generator that
+       splits the headroom gave 66.46 dB, and 64.6 dB once the load branch went to 8 uA for the
+       accumulator's phi2 swing. A standard-Vt cascode, whose output conductance with 0.15 V across
+       it is 2.2 uS against 14.7 uS for the low-Vt one, with a standard-Vt gate generator and a 40 um
+       input, gives 70.2 dB on the schematic.
      - amp_ac, project row amp_dc_gain_fast_low_supply (ff_hot at 1.62 V, -40, 27 and 105 C)
+   * - X2
+     - Slow devices with low resistors and capacitors: with the 40 um input and the extracted
+       amplifier, the adder's unity-feedback phase ph3 had 61.4 degrees at -40 C and 59.5 degrees
+       at 105 C, because the 1 um summing-node switch and the input capacitance set a pole near
+       the crossover.
+     - moderate
+     - Summing-node switches of 1.5 and 2.85 um, in the same ratio so that their charges still
+       cancel, give 65.6 and 64.4 degrees there, which is above the limit of 60 but 0.6 degrees
+       short of the 65-degree design target at 105 C.
+     - amp_ac at the crossing, run outside CI (datasheet)

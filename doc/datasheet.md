@@ -59,9 +59,9 @@ on VCM, so the first conversion after reset starts from a settled state.
 | Block | Cell | Design |
 |---|---|---|
 | bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates (the PMOS one from standard-Vt devices), and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
-| amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 188 x 20 um |
-| accumulator | `col_accum` | Cs = 100 fF MIM unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 300 fF output compensation |
-| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1 um (feedback) and 1.9 um (C2), whose channel charges cancel |
+| amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 189 x 20 um |
+| accumulator | `col_accum` | Cs = 100 fF MIM unit behind a 29 kOhm poly resistor from the sign unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 220 fF output compensation |
+| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1.5 um (feedback) and 2.85 um (C2), whose channel charges cancel. Drawn as 72 x 57 um |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
 | comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF in a common-centroid row with dummies, stored auto-zero reference for the latch, StrongARM latch with PMOS input. Drawn as 117 x 33 um |
 | drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers, timed in the table below |
@@ -150,33 +150,39 @@ while the offset depends on the height code through the accumulator's charge inj
 
 The locked corners pair slow devices with cold, low supply and high passives, and fast devices with
 hot, high supply and low passives. Each block's shortest bench was also run once, outside CI, at the
-crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V (at -40, 27 and 105 C where the row
-names temperatures), (c) ff, 1.98 V, -40 C, (d) ss, 1.62 V, -40 C with resistors and capacitors low,
-and (e) ff, 1.98 V, 105 C with resistors and capacitors high. The amplifier, loop and start-up runs
-are on the final schematics of those blocks with the adder of the time, the comparator runs on its
-schematic before the layout, and the adder and driver runs on the schematics before the last
-amplifier change. The adder's error is a fixed offset of about 3 mV per addition, which the calibration
-removes, and the settling time runs from the start of ph4 until the output stays within 1.5 mV (half an LSB) of its final value.
+crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V, (c) ff, 1.98 V, -40 C, (d) ss,
+1.62 V with resistors and capacitors low, and (e) ff, 1.98 V with resistors and capacitors high. The
+amplifier, loop and start-up benches sweep -40, 27 and 105 C at (b), (d) and (e), as their rows do,
+and the other benches run at 105 C at (b) and at the crossing's own temperature elsewhere (-40 C at
+(d), 105 C at (e)). Every run is on commit 9f482d6, with the amplifier and the adder extracted and
+the other blocks as schematics. The adder's error is mostly a fixed offset per addition, which the
+calibration removes, and its spread about the mean of six input sets is the figure of its own
+configuration. The settling time runs from the start of ph4 until the output stays within 1.5 mV
+(half an LSB) of its final value.
 
 | Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
 |---|---|---|---|---|---|---|
-| amp_ac (dc_gain_db) | 70.86 | 66.46, now 64.61 (open) | 71.89 | 69.11 | 70.50 | 66 |
-| amp_ac (phase_margin_deg) | 71.26 | 68.48 | 69.18 | 67.10 | 72.61 | 60 |
-| loops (phase_margin_deg) | 70.53 | 66.90 | 67.31 | 66.17 | 70.41 | 60 |
-| startup (ibias_ratio) | 0.99998 to 1.00000 | | | | | 0.95 to 1.05 |
-| comp (trip_error_mv, project bound 50) | 3.3 | 5.3 | 7.6 | 3.7 | 6.1 | 50 |
-| comp (decision_ns) | 6.7 | 5.2 | 3.0 | 6.1 | 4.1 | |
-| adder (adder_error_mv, one addition, all below the ideal) | 3.18 | 3.16 | 3.91 | 2.78 | 3.30 | |
-| adder (settle_ns) | 169 | 113 | 105 | 110 | 166 | 185 |
-| adder (hold_drift_mv over 11 phases) | 0.02 | 0.14 | -0.02 | 0.01 | -0.01 | |
-| driver (gap_ns, plate switches off before on) | 3.48 | 2.67 | 1.05 | 1.66 | 2.36 | above 0 |
+| amp_ac (dc_gain_db, worst) | 71.28 | 69.99 | 71.65 | 70.40 | 69.84 | 66 |
+| amp_ac (phase_margin_deg, worst) | 69.33 | 66.81 | 68.58 | 64.39 | 71.99 | 60 |
+| loops (phase_margin_deg, worst) | 68.43 | 66.03 | 66.26 | 64.56 | 69.32 | 60 |
+| startup (ibias_ratio, worst) | 0.99993 | 0.99998 | 1.00000 | 1.00000 | 0.99996 | 0.95 to 1.05 |
+| comp (trip_error_mv, project bound 50) | 0.20 | 1.76 | 5.27 | 5.27 | 2.93 | 50 |
+| comp (decision_ns) | 10.9 | 7.7 | 4.6 | 13.3 | 5.7 | |
+| adder (adder_spread_mv, own share 0.73) | 1.42 | 1.44 | 1.68 | 2.05 | 1.34 | |
+| adder (adder_error_mv, offset included) | 2.96 | 3.24 | 5.24 | 2.75 | 3.81 | |
+| adder (settle_ns) | 168 | 120 | 106 | 115 | 162 | 185 |
+| adder (hold_drift_mv over 11 phases) | 1.04 | 1.15 | 0.23 | 0.27 | 0.98 | |
+| driver (gap_ns, plate switches off before on, least) | 2.33 | 1.60 | 0.46 | 0.51 | 1.58 | above 0 |
 | driver (quiet_ns, summing switch open before plate gates move) | 1.84 | 1.47 | 1.17 | 2.88 | 0.97 | above 0 |
 
-The amplifier, loop and start-up figures were taken with 6.25 uA in the amplifier's load branch.
-Once it went to 8 uA for the accumulator's settling, the gain at (b) fell to 64.61 dB at 1.29 V out
-in ph4 and 105 C, where the PMOS source and cascode share 0.33 V. That case failed and stands open as
-a row of the project's own. Every other run passed. The loops run at (b) and -40 C still needs dynamic gmin stepping
-for its operating point, which converges.
+Two cases failed on the way. At (b) the amplifier gave 64.6 dB at 1.29 V out and 105 C with the
+low-Vt PMOS cascode, which had only 0.14 V across it. The standard-Vt cascode brought it to 69.99 dB
+(extracted), and the case is kept as the project row amp_dc_gain_fast_low_supply. At (d) the adder's
+unity-feedback phase ph3 had 59.5 degrees at 105 C, with the 40 um input and the 1 um feedback
+switch. Summing-node switches of 1.5 and 2.85 um brought it to 64.39 degrees, which is above the
+limit but 0.6 degrees short of the 65-degree design target, as is the accumulator's phi1 loop at (d)
+with 64.56 degrees. Every other figure met its limit, and the adder's spread stays over its own share
+at every crossing, as it does at the locked corners.
 
 ## Layout
 

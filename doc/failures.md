@@ -48,6 +48,17 @@ have a bias branch of their own (VBPC).
 
 **Full-scale plane still 1 LSB off at ss_cold.** With the plate filter the two ss_cold samples read 1.023 and 0.636 LSB. P slews at 2.9 mV/ns there and is still 11 mV short of the summing-node level at the end of the fourth phi2, and Cs leaves with that charge. The extra phi1 margin from the plate filter pays for a smaller output capacitor. At 240, 200 and 150 fF the nominal ss_cold error was 0.75, 0.65 and 0.51 LSB (0.96 at 300 fF), and the worst phi1 margin 68.1 degrees at 200 fF and 66.9 at 150 fF (ff, 1.62 V, -40 C). XCC is now 150 fF. Over mismatch the row reads 0.031 to 0.237 LSB at tt, ss_cold samples 1 and 2 read 0.571 and 0.443, and ff_hot samples 1 and 2 read 0.104 and 0.239. The noise row at ff_hot is 0.211 LSB. What is left at ss_cold is the load-branch current of the amplifier.
 
+**Phase margin of phi1 at 64.5 degrees with the extracted amplifier.** Once the column used the drawn
+amplifier, the accumulator's unity-feedback loop of phi1 had 64.5 degrees at ff_hot and 27 C, against
+67.3 on the schematic, below the 65-degree design target. A 4.5 um feedback switch gave 65.4 degrees,
+180 fF on OUT 65.4, and both together 66.3. That pair went through a whole CI run, where the raw offset
+of a zero-weighted conversion came out 6.6 to 7 LSB at tt (3.5 LSB with the 3 um switch), because the
+wider switch leaves twice the charge on the summing node in every slot. Twice that offset in r put
+the forced vectors' r at 1.36 V at ff_hot, past the 1.29 V where the amplifier's gain is shown. The
+switch is back at 3 um, and 220 fF on OUT gives 66.4 degrees at ff_hot and 65.9 at ff, 1.62 V and
+-40 C. The accumulator's gain error then reads 0.013 to 0.240 LSB over the 8 samples at tt, and 0.40
+and 0.45 LSB on two samples at ss_cold.
+
 ## Adder
 
 **Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
@@ -62,6 +73,14 @@ comes out 0.2 to 1.5 mV low, and the raw offset is within 3 LSB at every corner.
 **Phase margin of 56.8 degrees in ph3.** XSFB at minimum width (0.42 um) cancelled just as well, but its
 resistance in the unity-feedback loop of ph3, where only C1 loads the summing node, took 12 degrees at
 ss_cold and 105 C. At 1 um the worst margin of the adder amplifier is 68.5 degrees.
+
+**Phase margin of 59.5 degrees in ph3 at ss with low capacitors.** With the 40 um amplifier input and
+the extracted amplifier, the crossing of slow devices with low resistors and capacitors gave ph3 61.4
+degrees at -40 C and 59.5 degrees at 105 C. The smaller C1 raises the crossover towards the pole of
+the 1 um feedback switch and the summing node. The input width alone was not the cause (30 um gave
+62.9 and 61.0 degrees), nor the standard-Vt cascode (60.6 at 27 C with the low-Vt one). The switches
+are now 1.5 and 2.85 um, still 1.9 apart, which gives 65.6 and 64.4 degrees there and moved the ss_cold
+spread of the adder's error from 2.30 to 2.10 mV.
 
 ## Comparators and drivers
 
@@ -112,13 +131,13 @@ range at ff_hot. The memories are now fixed 50 fF capacitors, and the spread is 
 
 ## Simulation time
 
-**A conversion takes about 147 CPU-seconds at tt, against a goal of 120.** The column has about 500
+**A conversion of the first column took about 147 CPU-seconds at tt.** The column has about 500
 MOSFETs, half of them in the 47 switch drivers, and three quarters of the run time is spent evaluating
 devices. Three changes were tried, each on the same six microseconds of the column at tt.
 
 | Attempt | Effect | Kept |
 |---|---|---|
-| `.option bypass=1`, so that devices whose terminals have not moved are not evaluated again | device load time 31 % lower; on whole conversions it shifts the raw words (below) | yes |
+| `.option bypass=1`, so that devices whose terminals have not moved are not evaluated again | device load time 31 % lower; on whole conversions it shifts the raw words (below) | at first, no longer |
 | 1 ns edges on the clock and the controller bridges, 20 ns maximum step | 9 % fewer time points | yes |
 | `reltol=2e-3` | 26 % fewer time points, but the accumulator's gain error moved by 0.1 LSB | no |
 
@@ -142,8 +161,8 @@ weighted-sum errors. The figures also depend on numerical noise. With the KLU so
 solves the same equations, every raw word changed by 1 or 2 counts and the unquantized errors
 moved by up to 0.064 LSB. Newton stops within reltol (0.85 mV at VCM), and the conversion doubles its
 residue in each of its eight cycles, so the zero-weighted conversion spreads over 1.9 to 3.2 LSB across
-the runs below. A change of solver, step control or bypass therefore cannot hold every raw word, and
-none of them is kept.
+the runs below. A change of solver, step control or bypass therefore cannot hold every raw word, so the
+candidates below are judged against the run without bypass.
 
 **KLU and the XSPICE trtol.** ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
 device is present, which more than doubles the time points. `set xtrtol=7` in the deck's .control section
@@ -180,8 +199,19 @@ The machine was shared with other runs (load average 3 to 10). Power agreed with
 of p, u and r within 12 mV over the runs of a corner. With bypass and xtrtol=7 together, the
 error of the full-scale sum at tt grew to 1.07 LSB, so that pair is not a candidate. KLU with xtrtol=7
 and no bypass stays within 3 raw counts and 0.15 LSB of the reference at tt, and within 3 counts and
-0.1 LSB at ss_cold, which is closer than the default run, in half its time. It is not kept, because
-its raw words differ from the default run's.
+0.1 LSB at ss_cold, which is closer than the default run, in half its time. It is kept: the column,
+offset and drift benches run with KLU, xtrtol=7 and no bypass, at about 115 CPU-seconds a conversion,
+which is still over the goal of 100.
+
+**Comparator latches that never regenerated with the XSPICE trtol at 7.** A zero-weighted conversion
+of the column with every drawn block as a schematic (`signoff sim --schematic`) read -1531, every
+decision low. Both latch outputs rose together to about 0.7 V at each strobe and fell back. With
+trtol at 7 the step grows while the two outputs are still nearly equal, and the trapezoidal rule
+does not let the unstable mode grow once its time constant is short against the step, so the
+metastable state persisted. The extracted comparators, with more capacitance on the latch nodes,
+happened to regenerate. At 3 the schematic column converts at tt, ss_cold and ff_hot (raw 6.1, 3 and
+9.9 LSB), with 11,600 time points and 41,500 Newton iterations for one zero-weighted conversion
+against 8,100 and 29,600 at 7, so the benches now run at 3.
 
 ## Layout
 
