@@ -36,7 +36,7 @@ pytest:
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# The random signed sums over 8 mismatch samples at tt, about 80 CPU-minutes; outside CI.
+# The random signed sums over 8 mismatch samples at tt, about 110 CPU-minutes; outside CI.
 mismatch-column: build
 	signoff sim $(CONFIG) column_random --corner tt --samples 8
 

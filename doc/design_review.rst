@@ -146,24 +146,30 @@ the real-number model and the controller's own bench, which are not built yet.
        benches save P beside u and r and print their settled extremes, and amp_ac measures at
        0.41 and 1.29 V.
      - amp_ac (rows amp_dc_gain, amp_phase_margin); figures p_high_v to r_low_v and
-       error_unquantized_lsb of the column benches
+       error_unquantized_lsb of the column benches. Not yet closed: in the CI run of commit e5042be
+       the forced +8/16 vector takes r to 1.31 V at tt and 1.35 V at ff_hot, since the raw offset of
+       3 to 6 LSB doubles in r, and the unquantized error reaches 0.74 LSB at tt against the 0.5 LSB
+       aim
    * - N3
      - CI used 183 CPU-minutes, and a two-core machine would need about 95 minutes before the layout
        and the model were added.
      - serious
      - The loops bench gets DC ties (N4), the switch drivers lose devices, and the vectors are split
        over the benches column, column_full and column_random, which run side by side.
-     - CPU and wall time printed by the CI script; conversion_cpu_s of the column benches
+     - CPU and wall time printed by the CI script; conversion_cpu_s of the column benches. Not yet
+       closed: about 210 CPU-seconds a conversion and 235.6 CPU-minutes for the CI run of commit
+       e5042be, because device bypass and the XSPICE trtol of 7 each gave wrong conversions
    * - N4
      - Every loops run reached its operating point only through ngspice's transient fallback.
      - moderate
      - DC ties for every floating plate in the static switch settings.
-     - loops bench log
+     - loops bench log; no run of commit e5042be used gmin stepping or the transient fallback
    * - N5
      - The accumulator at H = 8 in phi2 had 60.8 degrees at ss_cold and 105 C.
      - moderate
      - Designed for 65 degrees at every corner and crossing.
-     - loops (row stability), amp_ac (row amp_phase_margin)
+     - loops (row stability), amp_ac (row amp_phase_margin): 66.4 and 68.3 degrees at the locked
+       corners, and 64.3 and 64.4 degrees at ss with low resistors and capacitors (crossing X2)
    * - N6
      - Noise in the model turns offset_calibrated and the agreement into noise tails.
      - serious
@@ -211,7 +217,7 @@ the way. The first is now a row of the project's own, and the second is listed h
        splits the headroom gave 66.46 dB, and 64.6 dB once the load branch went to 8 uA for the
        accumulator's phi2 swing. A standard-Vt cascode, whose output conductance with 0.15 V across
        it is 2.2 uS against 14.7 uS for the low-Vt one, with a standard-Vt gate generator and a 40 um
-       input, gives 70.2 dB on the schematic.
+       input, gives 69.99 dB with the extracted amplifier (CI run of commit e5042be).
      - amp_ac, project row amp_dc_gain_fast_low_supply (ff_hot at 1.62 V, -40, 27 and 105 C)
    * - X2
      - Slow devices with low resistors and capacitors: with the 40 um input and the extracted

@@ -22,40 +22,42 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2837530 (2026-12-20,
-`signoff run signoff/column.toml`, SIGNOFF OPEN). The preamplifiers and comparators are simulated
-from their extracted layout (capacitance only). The amplifiers, the accumulator, the adders, the bias
-and the drivers are simulated as schematics, and the amplifier's schematic has no wire loads since
-it was drawn (see `signoff/pending`). The noise is an estimate from .noise, because ngspice has no
-periodic noise analysis. Items still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e5042be (2026-12-20,
+`signoff run signoff/column.toml`, SIGNOFF OPEN). The amplifiers, adders, preamplifiers and
+comparators are simulated from their extracted layout (capacitance only), and the bias, the
+accumulator and the drivers from their schematics with estimated wire loads. The noise is an
+estimate from .noise, because ngspice has no periodic noise analysis. Items still open stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.22 LSB, 0.30 before rounding | met |
-| error: weighted-sum error, every corner | at most 1.5 LSB | 0.89 LSB, 0.81 before rounding (ss_cold, forced -8/16) | met |
-| input_range | at least 0.8 V | 0.870 V (ss_cold) | met |
-| residue_range | at least 0.8 V | 0.836 V (ss_cold) | met |
-| power, without the pixel model | at most 150 uW | 100.2 uW (tt) | met |
-| amp_dc_gain, every phase, 0.41 to 1.29 V out | at least 66 dB | 68.35 dB (ss_cold, 105 C) | met |
-| amp_phase_margin | at least 60 deg | 69.1 deg (ss_cold, 105 C) | met |
-| stability, accumulator and preamplifier loops | at least 60 deg | 71.0 deg (ff_hot, -40 C) | met |
+| error_typical: weighted-sum error at tt | at most 1.5 LSB | 1.23 LSB, 0.74 before rounding | met |
+| error: weighted-sum error, every corner | at most 1.5 LSB | 1.23 LSB, 0.74 before rounding (tt, forced -8/16) | met |
+| input_range | at least 0.8 V | 0.873 V (ss_cold) | met |
+| residue_range | at least 0.8 V | 0.842 V (ss_cold) | met |
+| power, without the pixel model | at most 150 uW | 104.2 uW (tt) | met |
+| amp_dc_gain, every phase, 0.41 to 1.29 V out | at least 66 dB | 70.02 dB (ff_hot, 105 C) | met |
+| amp_phase_margin | at least 60 deg | 68.3 deg (ff_hot, 105 C) | met |
+| stability, accumulator and preamplifier loops | at least 60 deg | 66.4 deg (ff_hot, 27 C) | met |
 | startup, bias current after supply ramps | 0.95 to 1.05 | 0.99993 (ss_cold, 105 C) | met |
-| noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.179 LSB (ff_hot) | met |
-| offset_uncalibrated, 16 mismatch samples (stretch) | none | 1.75 to 2.375 LSB (tt) | measured |
-| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.71 LSB (tt and ff_hot) | met |
-| error_random, random signed sums (project row) | at most 1.5 LSB | 0.92 LSB, 0.31 before rounding (ff_hot) | met |
-| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.3698 LSB (tt), no margin | met |
+| noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.208 LSB (ff_hot) | met |
+| offset_uncalibrated, 16 mismatch samples (stretch) | none | 3 to 3.5 LSB (tt) | measured |
+| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.83 LSB, 0.42 before rounding (ff_hot) | met |
+| error_random, random signed sums (project row) | at most 1.5 LSB | 0.84 LSB, 0.49 before rounding (tt) | met |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.240 LSB (tt) | met |
 | comparator_trip, 16 mismatch samples (project row) | at most 50 mV | 3.9 mV (tt) | met |
-| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.375 LSB (tt, -40 C) | met |
-| amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 64.6 dB (ff, 1.62 V, 105 C) | open |
+| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.75 LSB (tt, 105 C) | met |
+| amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
+| adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
 | offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | not built |
 
 The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
-own (DRC, LVS and one row on the cell alone, at the three corners), and the planted faults (a
-start-up device cut off from the bias, a missing via on the amplifier output) are caught. A
-conversion took about 220 CPU-seconds at tt with every core busy, over the 100-second goal, and the
-CI run took 33 min 46 s on eight cores and 227.7 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
+own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
+LVS but misses its own row, so its configuration ends SIGNOFF OPEN. The planted faults (a start-up
+device cut off from the bias, a missing via on the amplifier output) are caught. A conversion took
+about 220 CPU-seconds with every core busy, over the 100-second goal, and the CI run took 37 min 35 s
+on eight cores and 235.6 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
 
 ## Running it
 
@@ -83,7 +85,7 @@ list (`signoff/pending`), which CI prints.
 | `layout` | GDS of col_preamp, col_comp, col_amp and col_adder in `build/gds/`, drawn by `tools/layout.py` from the schematics' sizes |
 | `test` | pytest of `tools/`, and the controller smoke testbench in Icarus |
 | `bench-NAME` | one bench at one corner (`CORNER=tt`, `ss_cold` or `ff_hot`) through `signoff sim` |
-| `mismatch-column` | the random signed sums over 8 mismatch samples at tt, outside CI (about 80 CPU-minutes) |
+| `mismatch-column` | the random signed sums over 8 mismatch samples at tt, outside CI (about 110 CPU-minutes) |
 | `signoff` | the whole sign-off run of the column |
 | `ci` | `.ci/run` |
 

@@ -104,47 +104,60 @@ benches measure the delivered difference on the lines.
 
 ## Results
 
-The figures come from the CI run of commit 2837530 (`signoff run signoff/column.toml` on a clean
-clone, 2026-12-20). The preamplifiers and comparators are simulated from their extracted layout,
-and every other block from its schematic. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V,
-high R and C) and ff_hot (105 C, 1.98 V, low R and C). The noise is an estimate from .noise.
+The figures come from the CI run of commit e5042be (`signoff run signoff/column.toml` on a clean
+clone, 2026-12-20). The amplifiers, adders, preamplifiers and comparators are simulated from their
+extracted layout (capacitance only), and the bias, the accumulator and the drivers from their
+schematics with estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V,
+high R and C) and ff_hot (105 C, 1.98 V, low R and C). The noise is an estimate from .noise. The
+column benches run without device bypass, with the KLU solver and the XSPICE trtol at 3 (see the
+design failures); the same conversions differ by up to a few tenths of an LSB between solver
+settings, so the unquantized figures carry that much numerical uncertainty.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Weighted-sum error, bright and forced vectors (LSB) | 0.22 | 0.89 | 0.57 | 1.5 |
-| Same, before rounding, from the last residue (LSB) | 0.30 | 0.81 | 0.35 | |
-| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.71 | 0.65 | 0.71 | 1.5 |
-| Same, before rounding (LSB) | 0.32 | 0.21 | 0.38 | |
-| Weighted-sum error, random signed sums (LSB) | 0.58 | 0.82 | 0.92 | 1.5 |
-| Same, before rounding (LSB) | 0.27 | 0.64 | 0.31 | |
-| Span of pixel differences in met conversions (V) | 0.885 | 0.870 | 0.901 | 0.8 at ss_cold |
-| Span of adder outputs in met conversions (V) | 0.872 | 0.836 | 0.909 | 0.8 at ss_cold |
-| Settled accumulator output P, lowest and highest (V) | 0.443, 1.280 | 0.446, 1.268 | 0.440, 1.294 | |
-| Settled adder A output u, lowest and highest (V) | 0.439, 1.276 | 0.445, 1.265 | 0.435, 1.290 | |
-| Settled adder B output r, lowest and highest (V) | 0.426, 1.298 | 0.440, 1.276 | 0.419, 1.327 | |
-| Power from VDDA and the references (uW) | 100.2 | 63.3 | 187.0 | 150 at tt |
-| Amplifier DC gain, worst phase, level and temperature (dB) | 69.71 | 68.35 | 69.15 | 66 |
-| Amplifier phase margin, worst phase, level and temperature (deg) | 69.7 | 69.1 | 69.4 | 60 |
-| Least phase margin of the accumulator and preamplifier loops (deg) | 72.3 | 73.1 | 71.0 | 60 |
-| Bias current after supply ramps over its forced value | 0.99999 | 0.99993 | 0.99999 | 0.95 to 1.05 |
-| Noise at the residue, estimate from .noise (LSB rms) | 0.142 | 0.113 | 0.179 | 0.25 |
-| CPU time of one conversion, every core busy (s) | 216 | 229 | 219 | |
+| Weighted-sum error, bright and forced vectors (LSB) | 1.23 | 1.09 | 0.77 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.74 | 0.54 | 0.67 | |
+| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.79 | 0.13 | 0.83 | 1.5 |
+| Same, before rounding (LSB) | 0.60 | 0.30 | 0.42 | |
+| Weighted-sum error, random signed sums (LSB) | 0.84 | 0.73 | 0.27 | 1.5 |
+| Same, before rounding (LSB) | 0.49 | 0.35 | 0.36 | |
+| Span of pixel differences in met conversions (V) | 0.888 | 0.873 | 0.903 | 0.8 at ss_cold |
+| Span of adder outputs in met conversions (V) | 0.874 | 0.842 | 0.911 | 0.8 at ss_cold |
+| Settled accumulator output P, lowest and highest (V) | 0.442, 1.282 | 0.444, 1.269 | 0.438, 1.296 | |
+| Settled adder A output u, lowest and highest (V) | 0.444, 1.282 | 0.445, 1.266 | 0.442, 1.298 | |
+| Settled adder B output r, lowest and highest (V) | 0.438, 1.312 | 0.439, 1.281 | 0.436, 1.347 | |
+| Raw offset of the zero-weighted conversion in the column bench (LSB) | 3 | 2 | 6 | |
+| Power from VDDA and the references (uW) | 104.2 | 66.3 | 192.5 | 150 at tt |
+| Amplifier DC gain, worst phase, level and temperature (dB) | 70.88 | 70.99 | 70.02 | 66 |
+| Amplifier phase margin, worst phase, level and temperature (deg) | 69.1 | 69.3 | 68.3 | 60 |
+| Least phase margin of the accumulator and preamplifier loops (deg) | 67.6 | 68.3 | 66.4 | 60 |
+| Bias current after supply ramps over its forced value | 1.00000 | 0.99993 | 0.99999 | 0.95 to 1.05 |
+| Noise at the residue, estimate from .noise (LSB rms) | 0.175 | 0.149 | 0.208 | 0.25 |
+| CPU time of one conversion, every core busy (s) | 217 | 226 | 221 | |
 
-The power at ff_hot is over 150 uW because the bias current grows with temperature. The
-specification holds power at typical only.
+Every row is met, but two design aims are not. The error before rounding reaches 0.74 LSB at tt
+against the 0.5 LSB aim, and it is worst on the forced -8/16 vector at every corner (0.54 to 0.74
+LSB), where u and r sit near their lowest levels. The forced +8/16 vector drives r to 1.31 V at tt
+and 1.35 V at ff_hot, because the raw offset of 3 to 6 LSB doubles in r on top of VCM + Vr. That is
+past 1.29 V, the highest level at which amp_ac shows the amplifier's gain. The power at ff_hot is
+over 150 uW because the bias current grows with temperature; the specification holds power at
+typical only.
 
-Over mismatch at tt, the raw offset of a single zero-weighted conversion is 1.75 to 2.375 LSB (16
-samples), the accumulator's full-scale gain error is at most 0.3698 LSB referred to 120 LSB of
-signal (8 samples, limit 0.37 of the project's own, so no margin), and the comparators' trip points
-lie within 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at tt at -40, 27 and 105 C
-and reads 2.25, 1.875 and 1.75 LSB, so the raw offset moves by at most 0.375 LSB from 27 C. The make target `mismatch-column`, which converts the random signed sums
-over 8 mismatch samples at tt, was not run.
+Over mismatch at tt, the raw offset of a single zero-weighted conversion is 3 to 3.5 LSB (16
+samples), the accumulator's full-scale gain error is 0.013 to 0.240 LSB referred to 120 LSB of
+signal (8 samples, limit 0.37 of the project's own), and the comparators' trip points lie within
+3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
+tt at -40, 27 and 105 C and reads 2.75, 3.25 and 4.0 LSB, so the raw offset moves by at most 0.75
+LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
+random signed sums over 8 mismatch samples at tt, was run once, on commit ea61057, before this
+round's changes to the amplifier, the accumulator, the adder's switches and the solver settings, and
+with device bypass on. Its worst error was 1.10 LSB (0.83 LSB before rounding). It has not been run
+on commit e5042be.
 
-The raw offset is small because the charges of the adders' two summing-node switches cancel (see the
-design failures), and the rest comes mostly from the accumulator. The start-up calibration is not
-built yet, so the rule for recalibration is not set here. With a drift of 0.375 LSB over the
-temperature range, a calibration taken at one temperature leaves at most that much at another one,
-while the offset depends on the height code through the accumulator's charge injection.
+The raw offset is calibrated out in operation. With a drift of 0.75 LSB over the temperature range,
+a calibration taken at one temperature leaves at most that much at another, while the offset depends
+on the height code through the accumulator's charge injection. The start-up calibration is not built
+yet, so the rule for recalibration is not set here.
 
 ## Crossed corners
 
@@ -154,8 +167,9 @@ crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V, (c) ff, 1.98 V,
 1.62 V with resistors and capacitors low, and (e) ff, 1.98 V with resistors and capacitors high. The
 amplifier, loop and start-up benches sweep -40, 27 and 105 C at (b), (d) and (e), as their rows do,
 and the other benches run at 105 C at (b) and at the crossing's own temperature elsewhere (-40 C at
-(d), 105 C at (e)). Every run is on commit 9f482d6, with the amplifier and the adder extracted and
-the other blocks as schematics. The adder's error is mostly a fixed offset per addition, which the
+(d), 105 C at (e)). The loops runs are on commit e5042be and the others on commit 9f482d6, which
+differs only in the accumulator's feedback switch and output capacitor. The amplifier and the adder
+are extracted and the other blocks are schematics. The adder's error is mostly a fixed offset per addition, which the
 calibration removes, and its spread about the mean of six input sets is the figure of its own
 configuration. The settling time runs from the start of ph4 until the output stays within 1.5 mV
 (half an LSB) of its final value.
@@ -164,7 +178,7 @@ configuration. The settling time runs from the start of ph4 until the output sta
 |---|---|---|---|---|---|---|
 | amp_ac (dc_gain_db, worst) | 71.28 | 69.99 | 71.65 | 70.40 | 69.84 | 66 |
 | amp_ac (phase_margin_deg, worst) | 69.33 | 66.81 | 68.58 | 64.39 | 71.99 | 60 |
-| loops (phase_margin_deg, worst) | 68.43 | 66.03 | 66.26 | 64.56 | 69.32 | 60 |
+| loops (phase_margin_deg, worst) | 68.28 | 65.76 | 66.41 | 64.32 | 69.70 | 60 |
 | startup (ibias_ratio, worst) | 0.99993 | 0.99998 | 1.00000 | 1.00000 | 0.99996 | 0.95 to 1.05 |
 | comp (trip_error_mv, project bound 50) | 0.20 | 1.76 | 5.27 | 5.27 | 2.93 | 50 |
 | comp (decision_ns) | 10.9 | 7.7 | 4.6 | 13.3 | 5.7 | |
@@ -181,31 +195,37 @@ low-Vt PMOS cascode, which had only 0.14 V across it. The standard-Vt cascode br
 unity-feedback phase ph3 had 59.5 degrees at 105 C, with the 40 um input and the 1 um feedback
 switch. Summing-node switches of 1.5 and 2.85 um brought it to 64.39 degrees, which is above the
 limit but 0.6 degrees short of the 65-degree design target, as is the accumulator's phi1 loop at (d)
-with 64.56 degrees. Every other figure met its limit, and the adder's spread stays over its own share
+with 64.32 degrees. Every other figure met its limit, and the adder's spread stays over its own share
 at every crossing, as it does at the locked corners.
 
 ## Layout
 
 `tools/layout.py` draws the preamplifier, the comparator, the amplifier and the adder with klayout.db,
-reading every device size from the schematics. Each cell is one row of devices in fingers of at most
-12 um, with substrate and well taps along the row, every net on a track of its own, and every port
-labelled on metal 2. The comparator's Ca, Cb and Ct units sit in a common-centroid row with dummies
-at both ends. Each drawn cell that is signed off has a configuration of its own, with the column's
-three corners and one row on the cell alone. The figures of the signed-off cells come from the CI run
-of commit 2837530, and those of the adder from its drawing before the last amplifier change.
+reading every device size from the schematics. The preamplifier, the comparator and the amplifier
+are each one row of devices in fingers of at most 12 um, with substrate and well taps along the row,
+every net on a track of its own, and every port labelled on metal 2. The comparator's Ca, Cb and Ct
+units sit in a common-centroid row with dummies at both ends. In the adder the PMOS half of each
+transmission gate faces its NMOS half across a routing channel, the C2 switches sit next to C2, and
+the summing node and the floating plate of C2 run on the lowest tracks with a VCM shield beside them.
+Each drawn cell has a configuration of its own with the column's three corners and one row on the
+cell alone. The figures come from the CI run of commit e5042be, and `wiring` is the capacitance that
+extraction adds outside the devices.
 
-| Cell | Size (um) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
-|---|---|---|---|---|
-| col_preamp | 42 x 17 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
-| col_comp | 117 x 33 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
-| col_amp | 188 x 20 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 73.65 / 70.14 / 76.20 dB | SIGNOFF PASS |
-| col_adder | 94 x 42 | spread of the error over six input sets, at most 0.73 mV | 1.16 / 3.14 / 1.11 mV | not signed off |
+| Cell | Size (um) | Wiring (fF) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
+|---|---|---|---|---|---|
+| col_preamp | 42 x 17 | 91 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
+| col_comp | 117 x 33 | 399 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
+| col_amp | 189 x 20 | 521 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 76.76 / 73.83 / 78.83 dB | SIGNOFF PASS |
+| col_adder | 72 x 57 | 178 | spread of one addition's error over six input sets about their mean, at most 0.73 mV | 1.33 / 2.30 / 1.07 mV | SIGNOFF OPEN |
 
-The column's benches simulate the extracted preamplifier and comparator. The amplifier's extracted
-netlist is not used there yet, because the loops and noise benches cannot find their operating point
-with it, and the adder is not drawn into the column because it misses its own error share already as
-a schematic with the resized amplifier. Both stand in the pending list. A planted fault, a missing
-via between the PMOS cascode drains and the amplifier output, is caught by the amplifier's LVS.
+Every bench of the column simulates the four drawn cells from their extracted netlists (capacitance
+only), and the bias, the accumulator and the drivers from their schematics with estimated wire loads.
+The adder passes DRC and LVS but misses its row at every corner. Its error spread is set by the
+amplifier's settling in ph4, where the 1.25 V output at ss_cold is still moving when the phase ends
+(168 to 178 ns of 185 to settle within 1.5 mV), and the spread was 0.25 mV with an ideal fast
+amplifier on the adder's schematic in a scratch run. The row stands open in the pending list with the attempts recorded
+among the design failures. A planted fault, a missing via between the PMOS cascode drains and the
+amplifier output, is caught by the amplifier's LVS.
 
 ![Drawn cells](plots/layout.png)
 
@@ -213,8 +233,8 @@ The drawn cells side by side, plotted by `tools/plot_layout.py` from the GDS tha
 
 ## Plots
 
-Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit 2837530
-(schematic, with the preamplifiers and comparators extracted).
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit e5042be
+(amplifiers, adders, preamplifiers and comparators extracted, the rest schematic).
 
 ![Adder outputs during the forced +8/16 conversion at ss_cold](plots/residues_forced_positive.png)
 
