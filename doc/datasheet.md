@@ -149,10 +149,10 @@ signal (8 samples, limit 0.37 of the project's own), and the comparators' trip p
 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
 tt at -40, 27 and 105 C and reads 2.75, 3.25 and 4.0 LSB, so the raw offset moves by at most 0.75
 LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
-random signed sums over 8 mismatch samples at tt, was run once, on commit ea61057, before this
-round's changes to the amplifier, the accumulator, the adder's switches and the solver settings, and
-with device bypass on. Its worst error was 1.10 LSB (0.83 LSB before rounding). It has not been run
-on commit e5042be.
+random signed sums over 8 mismatch samples at tt, was run on commit 1f53b4c (the design of e5042be).
+The error of the 8-bit result was 0.71 to 0.90 LSB over the samples, and 0.33 to 0.52 LSB before
+rounding, with every sample converting all three sums. An earlier run on commit ea61057, before
+this round's changes and with device bypass on, read 0.16 to 1.10 LSB (0.11 to 0.83 before rounding).
 
 The raw offset is calibrated out in operation. With a drift of 0.75 LSB over the temperature range,
 a calibration taken at one temperature leaves at most that much at another, while the offset depends
