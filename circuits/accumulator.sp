@@ -77,8 +77,7 @@ XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 
 * output compensation
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
-* load its phase margin there is about 52 degrees. The plate filter keeps Cs off the summing
-* node at the crossover, so 150 fF now leaves 66.9 degrees at ff, 1.62 V and -40 C.
+* load its phase margin there is about 52 degrees.
 XCC OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF for 66 degrees in phi1 with the extracted amplifier, and no more, because P climbs 0.7 V in every phi2 and at ss_cold that takes the whole phase
 
 * estimated wire loads
