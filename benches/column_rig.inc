@@ -5,8 +5,10 @@
 
 * solver
 * No device bypass, because it moved the raw words by up to 11 counts against a run without it.
-* KLU factors the column's matrix in about a third of the sparse solver's time.
-.option bypass=0 klu
+* KLU factors the column's matrix in about a third of the sparse solver's time. ngspice drops
+* trtol to 1 once XSPICE devices are present, which doubles the time points; at 7 the comparator
+* latches of the schematic column did not regenerate, at 3 they do at every corner.
+.option bypass=0 klu xtrtol=3
 
 * supplies and references
 * The references come from the chip through 50 Ohm and its local decoupling.

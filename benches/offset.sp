@@ -4,9 +4,6 @@ offset: one zero-weighted conversion of the column, for a mismatch sample
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 with XSPICE devices present, which doubles the time points. At 7 the
-* comparator latches of the schematic column did not regenerate, at 3 they do at every corner.
-set xtrtol=3
 shell cp $ROOT/build/offset/column_vectors.hex column_vectors.hex
 save v(xcol.r)
 tran 1n 21.9u 0 20n

@@ -53,7 +53,6 @@ def deck_text(temperature, header_path, netlist_path):
 
 .control
 set num_threads=1
-set xtrtol=3
 save v(xcol.r)
 tran 1n 21.9u 0 20n
 shell /usr/bin/python3 {ROOT}/tools/cpu_seconds.py
