@@ -96,6 +96,19 @@ option klu
 let gain_worst = 1000
 let pm_worst = 1000
 
+* Gain at the swing of the column benches. Each pair of levels lies 30 mV beyond the settled
+* extremes of P, u and r that the column bench printed at one locked corner: tt 0.417 and
+* 1.291 V, ss_cold 0.427 and 1.270 V, ff_hot 0.405 and 1.316 V. The servo lands up to 15 mV
+* from its target, so its target is moved once by the miss of a first operating point, which
+* lands within a few millivolts; each run prints the output level that it reached.
+set swing_levels = ( 0.387 1.321 0.397 1.300 0.375 1.346 )
+set sg0 = 1000
+set sg1 = 1000
+set sg2 = 1000
+set sg3 = 1000
+set sg4 = 1000
+set sg5 = 1000
+
 foreach ph 1 2 3 4
   alterparam on_i1=0
   alterparam on_i3=0
@@ -173,6 +186,51 @@ foreach ph 1 2 3 4
     destroy $vplot
   end
 
+  if $ph = 2 or $ph = 4
+    * the index is a control variable, because reset and each analysis start a new plot
+    set k = 0
+    foreach level $swing_levels
+      alterparam vtarget=$level
+      alterparam vac=1
+      alterparam iac=0
+      reset
+      op
+      let retarget = 2*$level - v(out)
+      set retarget = "$&retarget"
+      destroy $curplot
+      alterparam vtarget=$retarget
+      reset
+      op
+      let vout_op = v(out)
+      set vop = $&vout_op
+      ac dec 20 100 1g
+      set vplot = $curplot
+      let gain = db(v(out)/v(g))[0]
+      echo "phase $ph, swing level, output $vop V: gain $&gain dB"
+      if $k = 0 & gain < $sg0
+        set sg0 = "$&gain"
+      end
+      if $k = 1 & gain < $sg1
+        set sg1 = "$&gain"
+      end
+      if $k = 2 & gain < $sg2
+        set sg2 = "$&gain"
+      end
+      if $k = 3 & gain < $sg3
+        set sg3 = "$&gain"
+      end
+      if $k = 4 & gain < $sg4
+        set sg4 = "$&gain"
+      end
+      if $k = 5 & gain < $sg5
+        set sg5 = "$&gain"
+      end
+      destroy $vplot
+      let knext = $k + 1
+      set k = "$&knext"
+    end
+  end
+
   echo "gain_ph{$ph}_db = $&gain_phase"
   echo "pm_ph{$ph}_deg = $&pm_phase"
   if gain_phase < gain_worst
@@ -184,6 +242,23 @@ foreach ph 1 2 3 4
 end
 
 echo "dc_gain_db = $&gain_worst"
+* the least gain of the two levels of each corner, kept in control variables, which outlive
+* the plots that each analysis makes and destroys
+let swing_tt = $sg0
+if $sg1 < swing_tt
+  let swing_tt = $sg1
+end
+let swing_ss = $sg2
+if $sg3 < swing_ss
+  let swing_ss = $sg3
+end
+let swing_ff = $sg4
+if $sg5 < swing_ff
+  let swing_ff = $sg5
+end
+echo "swing_gain_tt_db = $&swing_tt"
+echo "swing_gain_ss_cold_db = $&swing_ss"
+echo "swing_gain_ff_hot_db = $&swing_ff"
 echo "phase_margin_deg = $&pm_worst"
 .endc
 .end

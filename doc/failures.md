@@ -59,6 +59,17 @@ switch is back at 3 um, and 220 fF on OUT gives 66.4 degrees at ff_hot and 65.9 
 -40 C. The accumulator's gain error then reads 0.013 to 0.240 LSB over the 8 samples at tt, and 0.40
 and 0.45 LSB on two samples at ss_cold.
 
+**Raw offset of 2 to 6 LSB from the feedback switch.** One zero-weighted bit plane of the
+accumulator bench left P 11.4, 7.3 and 16.7 mV above VCM at tt, ss_cold and ff_hot, which is the
+whole raw offset of the column (3, 2 and 6 LSB), doubled in the residue r on the forced vectors
+(1.31 V at tt, 1.35 V at ff_hot). The charge of XMFB, a low-Vt 3/0.35 NMOS, stays on the summing
+node when phi1 ends and moves into Cf in phi2, once a slot. A standard-Vt 3/0.15 device carries
+about a third of that charge (W L Vov) at a lower on-resistance, and P now sits 0.9 to 1.2 mV above
+VCM at the three corners. At 4/0.15 it sat 4 to 6 mV above; with XMN as a standard-Vt 2/0.15 device
+too it sat 4 to 9 mV above, since XMN's low-Vt charge had partly cancelled XMFB's. With the change the
+column's zero-weighted conversions read raw 2, -1 and 9 (0.25, -0.13 and 1.1 LSB), r peaks at
+1.291, 1.270 and 1.316 V, and the least loop margin rose from 66.4 to 67.0 degrees.
+
 ## Adder
 
 **Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
@@ -81,6 +92,27 @@ the 1 um feedback switch and the summing node. The input width alone was not the
 62.9 and 61.0 degrees), nor the standard-Vt cascode (60.6 at 27 C with the low-Vt one). The switches
 are now 1.5 and 2.85 um, still 1.9 apart, which gives 65.6 and 64.4 degrees there and moved the ss_cold
 spread of the adder's error from 2.30 to 2.10 mV.
+
+**What the adder's error spread is made of.** With the drawn adder at tt and the amplifier replaced
+by an ideal transconductor (1 mS into 3 pF, DC gain 1e5, 100 uA slew current), the six sets still
+spread by 0.71 mV about their mean, with the 0.45 V set highest and the 1.25 V set lowest (1.8 mV/V),
+against 1.33 mV with the real amplifier. Ideal switches (no charge, no junctions) for both XSFB and
+XSB left 0.29 mV, an ideal XSB alone 0.45 mV, an ideal XSFB alone 0.69 mV, and ideal switches for
+C2's far plate 0.55 mV, with the 0.95 V set lowest. Closing XSB 4 ns later, after C1 is in feedback,
+changed nothing (0.71 mV). So the switch network alone uses the whole 0.73 mV share at
+tt, several switches each add a few tenths of a millivolt per volt of output, and the amplifier's
+finite gain and its ph4 settling at ss_cold add the rest. This level-dependent error is the likely
+cause of the column's unquantized error above 0.5 LSB (below), though no run has yet shown it. Summing-node switches of
+standard Vt at 0.15 um (1.5 and 2.85 um wide), which carry less charge, gave 0.97, 1.33 and 0.83 mV
+on the schematic adder at tt, ss_cold and ff_hot, against 1.07, 1.61 and 0.75 mV with the low-Vt
+0.35 um ones: not enough for a new drawing, so they are not kept.
+
+**Unquantized error over the 0.5 LSB aim.** With the offset cut at its source the unquantized error
+of the column bench is 0.715, 0.425 and 0.686 LSB at tt, ss_cold and ff_hot (0.740, 0.542 and 0.671
+before), always worst on the forced -8/16 vector. Fitted over the forced pair, about 0.4 LSB at tt is
+an offset that signal conversions have and the zero-weighted one has not, and the rest a gain 0.43 %
+low. An error that follows the adders' output level, as described above, would give both; no run
+has separated them yet. Cutting the raw offset did not move them at tt and ff_hot.
 
 ## Comparators and drivers
 
@@ -128,6 +160,13 @@ ss_cold would have driven the full-scale sums past 127 LSB and the forced residu
 range at ff_hot. The memories are now fixed 50 fF capacitors, and the spread is 0.79 to 0.82 V.
 
 **Accumulator gain decided by device bypass.** With `.option bypass=1` the gain error of one mismatch sample moved by up to 0.15 LSB between amplifier variants that settle alike, and the pixel memories moved by 10 to 17 mV. Without bypass the same sample agrees with a run at reltol=1e-4 to 0.003 LSB. The accumulator bench now runs without bypass (about 45 s a sample in place of 30 s). Sample 2 at tt then reads 0.41 LSB with the earlier low-Vt cascode, where the bypassed bench had read 0.34, so the row was not met with margin but by chance. With the present amplifier the eight samples read 0.10 to 0.373 LSB, and sample 2 is still 0.003 LSB over. Most of the error is the accumulator's own, since an amplifier with twice every current still read 0.25 LSB on sample 1.
+
+**A steeper servo in amp_ac found a false operating point.** The servo that holds the amplifier
+output at its level lands up to 15 mV from its target (0.397 V for 0.41 V at ff_hot and 105 C). A
+sigmoid of 1000 V/V in place of 100 V/V landed within 1 mV but gave 33 dB at ff_hot and 27 C, an
+operating point off the amplifier's curve. The slope stays at 100 V/V, and for the levels of the
+column's swing the bench moves its target once by the miss of a first operating point, which lands
+on the level within a millivolt.
 
 ## Simulation time
 
