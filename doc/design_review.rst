@@ -142,14 +142,17 @@ the real-number model and the controller's own bench, which are not built yet.
        the adder outputs near 1.27 and 1.29 V, above the 1.25 V where amp_ac showed its gain. A
        full-scale sum came out 1.22 LSB low before rounding.
      - serious
-     - Every amplifier is designed for its gain over VCM +/- 0.44 V at every corner. The column
-       benches save P beside u and r and print their settled extremes, and amp_ac measures at
-       0.41 and 1.29 V.
-     - amp_ac (rows amp_dc_gain, amp_phase_margin); figures p_high_v to r_low_v and
-       error_unquantized_lsb of the column benches. Not yet closed: in the CI run of commit e5042be
-       the forced +8/16 vector takes r to 1.31 V at tt and 1.35 V at ff_hot, since the raw offset of
-       3 to 6 LSB doubles in r, and the unquantized error reaches 0.74 LSB at tt against the 0.5 LSB
-       aim
+     - Every amplifier is designed for its gain over VCM +/- 0.44 V at every corner. The raw offset,
+       which doubles in r on the forced vectors, is cut at its source (the accumulator's feedback
+       switch is a standard-Vt 3/0.15 device). The column benches save P beside u and r and print
+       their settled extremes, and amp_ac measures the gain at 0.41 and 1.29 V and, for each locked
+       corner, 30 mV beyond that corner's extremes.
+     - amp_ac (rows amp_dc_gain, amp_phase_margin and the project rows amp_gain_swing_tt,
+       amp_gain_swing_ss_cold and amp_gain_swing_ff_hot: 70.1, 70.8 and 68.0 dB at the worst
+       temperature in the CI run of commit b2d4e0b); figures p_high_v to r_low_v and
+       error_unquantized_lsb of the column benches (r within 0.405 to 1.315 V). The unquantized error
+       is 0.71, 0.42 and 0.69 LSB at tt, ss_cold and ff_hot, over the 0.5 LSB aim at two corners,
+       and stands in the pending list
    * - N3
      - CI used 183 CPU-minutes, and a two-core machine would need about 95 minutes before the layout
        and the model were added.
@@ -157,19 +160,21 @@ the real-number model and the controller's own bench, which are not built yet.
      - The loops bench gets DC ties (N4), the switch drivers lose devices, and the vectors are split
        over the benches column, column_full and column_random, which run side by side.
      - CPU and wall time printed by the CI script; conversion_cpu_s of the column benches. Not yet
-       closed: about 210 CPU-seconds a conversion and 235.6 CPU-minutes for the CI run of commit
-       e5042be, because device bypass and the XSPICE trtol of 7 each gave wrong conversions
+       closed: 186 to 199 CPU-seconds a conversion and 214.1 CPU-minutes for the CI run of commit
+       b2d4e0b (32 min 59 s on eight cores), because device bypass and the XSPICE trtol of 7 each
+       gave wrong conversions
    * - N4
      - Every loops run reached its operating point only through ngspice's transient fallback.
      - moderate
      - DC ties for every floating plate in the static switch settings.
-     - loops bench log; no run of commit e5042be used gmin stepping or the transient fallback
+     - loops bench log; no run of commit b2d4e0b used gmin stepping or the transient fallback
    * - N5
      - The accumulator at H = 8 in phi2 had 60.8 degrees at ss_cold and 105 C.
      - moderate
      - Designed for 65 degrees at every corner and crossing.
-     - loops (row stability), amp_ac (row amp_phase_margin): 66.4 and 68.3 degrees at the locked
-       corners, and 64.3 and 64.4 degrees at ss with low resistors and capacitors (crossing X2)
+     - loops (row stability), amp_ac (row amp_phase_margin): 67.0 and 68.3 degrees at the locked
+       corners (CI run of commit b2d4e0b), and 64.5 and 64.4 degrees at ss with low resistors and
+       capacitors (crossing X2)
    * - N6
      - Noise in the model turns offset_calibrated and the agreement into noise tails.
      - serious
@@ -186,9 +191,11 @@ the real-number model and the controller's own bench, which are not built yet.
      - The raw offset moved from 6 LSB at ss_cold to 15 LSB at ff_hot, so a calibration taken cold
        left several LSB after a warm-up.
      - serious
-     - The adders' summing-node switch charge is cut at its source, and a bench of the project's own
+     - The summing-node switch charge is cut at its source: the adders' XSB cancels XSFB, and the
+       accumulator's feedback switch is a standard-Vt 3/0.15 device, which took the raw offset from
+       3 to 3.5 LSB to 0 to 0.5 LSB over 16 mismatch samples at tt. A bench of the project's own
        converts a zero-weighted input at -40, 27 and 105 C.
-     - drift bench (project row offset_drift)
+     - drift bench (project row offset_drift: 0.5 LSB in the CI run of commit b2d4e0b)
    * - N9
      - A fault aimed at offset_calibrated would rerun 16 transistor conversions a corner and would
        rarely be caught.
@@ -197,8 +204,8 @@ the real-number model and the controller's own bench, which are not built yet.
      - not built yet (model)
 
 Each block's shortest bench was also run outside CI at the crossings of process, supply, temperature
-and passives that the locked corners leave out (the datasheet lists every run). Two cases failed on
-the way. The first is now a row of the project's own, and the second is listed here.
+and passives that the locked corners leave out (the datasheet lists every run). Three cases failed.
+The first is now a row of the project's own, and the other two are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +224,7 @@ the way. The first is now a row of the project's own, and the second is listed h
        splits the headroom gave 66.46 dB, and 64.6 dB once the load branch went to 8 uA for the
        accumulator's phi2 swing. A standard-Vt cascode, whose output conductance with 0.15 V across
        it is 2.2 uS against 14.7 uS for the low-Vt one, with a standard-Vt gate generator and a 40 um
-       input, gives 69.99 dB with the extracted amplifier (CI run of commit e5042be).
+       input, gives 69.99 dB with the extracted amplifier (CI run of commit b2d4e0b).
      - amp_ac, project row amp_dc_gain_fast_low_supply (ff_hot at 1.62 V, -40, 27 and 105 C)
    * - X2
      - Slow devices with low resistors and capacitors: with the 40 um input and the extracted
@@ -229,3 +236,12 @@ the way. The first is now a row of the project's own, and the second is listed h
        cancel, give 65.6 and 64.4 degrees there, which is above the limit of 60 but 0.6 degrees
        short of the 65-degree design target at 105 C.
      - amp_ac at the crossing, run outside CI (datasheet)
+   * - X3
+     - Fast devices at 1.62 V and 105 C: the column converts within 0.60 LSB, but the forced +8/16
+       vector takes r to 1.310 V, where the amplifier has about 64 dB (66 dB up to about 1.29 V,
+       54.8 dB at 1.346 V).
+     - moderate
+     - Not fixed. The forced vectors reach past VCM + Vr because the fast pixel delivers 7 % more
+       than their nominal sum, and the amplifier's top headroom at 1.62 V is the limit that X1
+       already met.
+     - column and amp_ac at the crossing, run outside CI (datasheet); pending list

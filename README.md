@@ -22,7 +22,7 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e5042be (2026-12-20,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b2d4e0b (2026-12-20,
 `signoff run signoff/column.toml`, SIGNOFF OPEN). The amplifiers, adders, preamplifiers and
 comparators are simulated from their extracted layout (capacitance only), and the bias, the
 accumulator and the drivers from their schematics with estimated wire loads. The noise is an
@@ -31,23 +31,24 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| error_typical: weighted-sum error at tt | at most 1.5 LSB | 1.23 LSB, 0.74 before rounding | met |
-| error: weighted-sum error, every corner | at most 1.5 LSB | 1.23 LSB, 0.74 before rounding (tt, forced -8/16) | met |
+| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.72 LSB (bright), 0.71 before rounding (forced -8/16) | met |
+| error: weighted-sum error, every corner | at most 1.5 LSB | 0.72 LSB (tt, bright), 0.71 before rounding (tt, forced -8/16) | met |
 | input_range | at least 0.8 V | 0.873 V (ss_cold) | met |
-| residue_range | at least 0.8 V | 0.842 V (ss_cold) | met |
+| residue_range | at least 0.8 V | 0.843 V (ss_cold) | met |
 | power, without the pixel model | at most 150 uW | 104.2 uW (tt) | met |
 | amp_dc_gain, every phase, 0.41 to 1.29 V out | at least 66 dB | 70.02 dB (ff_hot, 105 C) | met |
 | amp_phase_margin | at least 60 deg | 68.3 deg (ff_hot, 105 C) | met |
-| stability, accumulator and preamplifier loops | at least 60 deg | 66.4 deg (ff_hot, 27 C) | met |
+| stability, accumulator and preamplifier loops | at least 60 deg | 67.0 deg (ff_hot, -40 C) | met |
 | startup, bias current after supply ramps | 0.95 to 1.05 | 0.99993 (ss_cold, 105 C) | met |
 | noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.208 LSB (ff_hot) | met |
-| offset_uncalibrated, 16 mismatch samples (stretch) | none | 3 to 3.5 LSB (tt) | measured |
-| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.83 LSB, 0.42 before rounding (ff_hot) | met |
-| error_random, random signed sums (project row) | at most 1.5 LSB | 0.84 LSB, 0.49 before rounding (tt) | met |
-| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.240 LSB (tt) | met |
+| offset_uncalibrated, 16 mismatch samples (stretch) | none | 0 to 0.5 LSB (tt) | measured |
+| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.80 LSB, 0.62 before rounding (tt) | met |
+| error_random, random signed sums (project row) | at most 1.5 LSB | 0.84 LSB, 0.46 before rounding (tt) | met |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.191 LSB (tt) | met |
 | comparator_trip, 16 mismatch samples (project row) | at most 50 mV | 3.9 mV (tt) | met |
-| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.75 LSB (tt, 105 C) | met |
+| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.5 LSB (tt, 105 C) | met |
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
+| amp_gain_swing_tt, _ss_cold, _ff_hot: gain 30 mV beyond the column's settled extremes (project rows) | at least 66 dB | 70.13, 70.79 and 68.04 dB (105, -40 and 105 C) | met |
 | adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
 | offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | not built |
@@ -56,8 +57,8 @@ The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a conf
 own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
 LVS but misses its own row, so its configuration ends SIGNOFF OPEN. The planted faults (a start-up
 device cut off from the bias, a missing via on the amplifier output) are caught. A conversion took
-about 220 CPU-seconds with every core busy, over the 100-second goal, and the CI run took 37 min 35 s
-on eight cores and 235.6 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
+186 to 199 CPU-seconds with every core busy, over the 100-second goal, and the CI run took 32 min 59 s
+on eight cores and 214.1 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
 
 ## Running it
 

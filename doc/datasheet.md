@@ -104,7 +104,7 @@ benches measure the delivered difference on the lines.
 
 ## Results
 
-The figures come from the CI run of commit e5042be (`signoff run signoff/column.toml` on a clean
+The figures come from the CI run of commit b2d4e0b (`signoff run signoff/column.toml` on a clean
 clone, 2026-12-20). The amplifiers, adders, preamplifiers and comparators are simulated from their
 extracted layout (capacitance only), and the bias, the accumulator and the drivers from their
 schematics with estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V,
@@ -115,46 +115,48 @@ settings, so the unquantized figures carry that much numerical uncertainty.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Weighted-sum error, bright and forced vectors (LSB) | 1.23 | 1.09 | 0.77 | 1.5 |
-| Same, before rounding, from the last residue (LSB) | 0.74 | 0.54 | 0.67 | |
-| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.79 | 0.13 | 0.83 | 1.5 |
-| Same, before rounding (LSB) | 0.60 | 0.30 | 0.42 | |
-| Weighted-sum error, random signed sums (LSB) | 0.84 | 0.73 | 0.27 | 1.5 |
-| Same, before rounding (LSB) | 0.49 | 0.35 | 0.36 | |
+| Weighted-sum error, bright and forced vectors (LSB) | 0.72 | 0.27 | 0.65 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.71 | 0.42 | 0.69 | |
+| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.80 | 0.15 | 0.78 | 1.5 |
+| Same, before rounding (LSB) | 0.62 | 0.12 | 0.45 | |
+| Weighted-sum error, random signed sums (LSB) | 0.84 | 0.27 | 0.27 | 1.5 |
+| Same, before rounding (LSB) | 0.46 | 0.16 | 0.38 | |
 | Span of pixel differences in met conversions (V) | 0.888 | 0.873 | 0.903 | 0.8 at ss_cold |
-| Span of adder outputs in met conversions (V) | 0.874 | 0.842 | 0.911 | 0.8 at ss_cold |
-| Settled accumulator output P, lowest and highest (V) | 0.442, 1.282 | 0.444, 1.269 | 0.438, 1.296 | |
-| Settled adder A output u, lowest and highest (V) | 0.444, 1.282 | 0.445, 1.266 | 0.442, 1.298 | |
-| Settled adder B output r, lowest and highest (V) | 0.438, 1.312 | 0.439, 1.281 | 0.436, 1.347 | |
-| Raw offset of the zero-weighted conversion in the column bench (LSB) | 3 | 2 | 6 | |
-| Power from VDDA and the references (uW) | 104.2 | 66.3 | 192.5 | 150 at tt |
+| Span of adder outputs in met conversions (V) | 0.874 | 0.843 | 0.910 | 0.8 at ss_cold |
+| Settled accumulator output P, lowest and highest (V) | 0.431, 1.271 | 0.438, 1.263 | 0.423, 1.281 | |
+| Settled adder A output u, lowest and highest (V) | 0.433, 1.271 | 0.439, 1.261 | 0.427, 1.283 | |
+| Settled adder B output r, lowest and highest (V) | 0.417, 1.291 | 0.427, 1.270 | 0.405, 1.315 | |
+| Amplifier gain 30 mV beyond those extremes, worst temperature (dB) | 70.13 | 70.79 | 68.04 | 66 |
+| Raw offset of the zero-weighted conversion in the column bench (LSB) | 0.25 | -0.125 | 1.125 | |
+| Power from VDDA and the references (uW) | 104.2 | 66.2 | 192.5 | 150 at tt |
 | Amplifier DC gain, worst phase, level and temperature (dB) | 70.88 | 70.99 | 70.02 | 66 |
 | Amplifier phase margin, worst phase, level and temperature (deg) | 69.1 | 69.3 | 68.3 | 60 |
-| Least phase margin of the accumulator and preamplifier loops (deg) | 67.6 | 68.3 | 66.4 | 60 |
+| Least phase margin of the accumulator and preamplifier loops (deg) | 68.2 | 68.4 | 67.0 | 60 |
 | Bias current after supply ramps over its forced value | 1.00000 | 0.99993 | 0.99999 | 0.95 to 1.05 |
 | Noise at the residue, estimate from .noise (LSB rms) | 0.175 | 0.149 | 0.208 | 0.25 |
-| CPU time of one conversion, every core busy (s) | 217 | 226 | 221 | |
+| CPU time of one conversion, every core busy (s) | 186 | 195 | 189 | |
 
-Every row is met, but two design aims are not. The error before rounding reaches 0.74 LSB at tt
-against the 0.5 LSB aim, and it is worst on the forced -8/16 vector at every corner (0.54 to 0.74
-LSB), where u and r sit near their lowest levels. The forced +8/16 vector drives r to 1.31 V at tt
-and 1.35 V at ff_hot, because the raw offset of 3 to 6 LSB doubles in r on top of VCM + Vr. That is
-past 1.29 V, the highest level at which amp_ac shows the amplifier's gain. The power at ff_hot is
-over 150 uW because the bias current grows with temperature; the specification holds power at
-typical only.
+The extremes are the lowest and highest settled levels over the column bench's four conversions,
+and the forced vectors set them. The swing rows of amp_ac hold the amplifier at each corner's pair
+of levels, 30 mV beyond them, at -40, 27 and 105 C. Every row is met. The error before rounding is
+still over the 0.5 LSB design aim at tt and ff_hot (0.71 and 0.69 LSB, worst on the forced -8/16
+vector), and about 0.4 LSB of it at tt is common to every signal conversion and absent from the
+zero-weighted one (design failures, Adder). The power at ff_hot is over 150 uW because the bias
+current grows with temperature; the specification holds power at typical only.
 
-Over mismatch at tt, the raw offset of a single zero-weighted conversion is 3 to 3.5 LSB (16
-samples), the accumulator's full-scale gain error is 0.013 to 0.240 LSB referred to 120 LSB of
+Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0 to 0.5 LSB (16
+samples), the accumulator's full-scale gain error is 0.024 to 0.191 LSB referred to 120 LSB of
 signal (8 samples, limit 0.37 of the project's own), and the comparators' trip points lie within
 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
-tt at -40, 27 and 105 C and reads 2.75, 3.25 and 4.0 LSB, so the raw offset moves by at most 0.75
-LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
-random signed sums over 8 mismatch samples at tt, was run on commit 1f53b4c (the design of e5042be).
-The error of the 8-bit result was 0.71 to 0.90 LSB over the samples, and 0.33 to 0.52 LSB before
-rounding, with every sample converting all three sums. An earlier run on commit ea61057, before
-this round's changes and with device bypass on, read 0.16 to 1.10 LSB (0.11 to 0.83 before rounding).
+tt at -40, 27 and 105 C and reads 0, 0.25 and 0.75 LSB, so the raw offset moves by at most 0.5 LSB
+from 27 C, against the bound of 1 LSB. The raw offset was 3 to 3.5 LSB before the accumulator's
+feedback switch became a standard-Vt device (CI run of commit e5042be). The make target
+`mismatch-column`, which converts the random signed sums over 8 mismatch samples at tt, was last
+run on commit 1f53b4c, with that earlier feedback switch: the error of the 8-bit result was 0.71 to
+0.90 LSB over the samples, and 0.33 to 0.52 LSB before rounding, with every sample converting all
+three sums. It has not been run on the present design.
 
-The raw offset is calibrated out in operation. With a drift of 0.75 LSB over the temperature range,
+The raw offset is calibrated out in operation. With a drift of 0.5 LSB over the temperature range,
 a calibration taken at one temperature leaves at most that much at another, while the offset depends
 on the height code through the accumulator's charge injection. The start-up calibration is not built
 yet, so the rule for recalibration is not set here.
@@ -167,8 +169,10 @@ crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V, (c) ff, 1.98 V,
 1.62 V with resistors and capacitors low, and (e) ff, 1.98 V with resistors and capacitors high. The
 amplifier, loop and start-up benches sweep -40, 27 and 105 C at (b), (d) and (e), as their rows do,
 and the other benches run at 105 C at (b) and at the crossing's own temperature elsewhere (-40 C at
-(d), 105 C at (e)). The loops runs are on commit e5042be and the others on commit 9f482d6, which
-differs only in the accumulator's feedback switch and output capacitor. The amplifier and the adder
+(d), 105 C at (e)). The loops and amp_ac runs are on commit b2d4e0b (at (a) and (c) they are the
+CI run's own temperatures of ss_cold and ff_hot), and the others on commit 9f482d6, which differs
+in the accumulator's feedback switch and output capacitor. The column bench was also run at (b) on
+commit b2d4e0b, at 105 C, because the fast pixel drives the forced vectors furthest there. The amplifier and the adder
 are extracted and the other blocks are schematics. The adder's error is mostly a fixed offset per addition, which the
 calibration removes, and its spread about the mean of six input sets is the figure of its own
 configuration. The settling time runs from the start of ph4 until the output stays within 1.5 mV
@@ -178,7 +182,10 @@ configuration. The settling time runs from the start of ph4 until the output sta
 |---|---|---|---|---|---|---|
 | amp_ac (dc_gain_db, worst) | 71.28 | 69.99 | 71.65 | 70.40 | 69.84 | 66 |
 | amp_ac (phase_margin_deg, worst) | 69.33 | 66.81 | 68.58 | 64.39 | 71.99 | 60 |
-| loops (phase_margin_deg, worst) | 68.28 | 65.76 | 66.41 | 64.32 | 69.70 | 60 |
+| amp_ac (swing gain at the column's extremes plus 30 mV, pair of the matching locked corner) | 71.12 | 54.79 | 70.96 | 69.94 | 69.30 | 66 |
+| loops (phase_margin_deg, worst) | 69.27 | 66.53 | 66.98 | 64.48 | 70.12 | 60 |
+| column (error_lsb, error_unquantized_lsb) | | 0.60, 0.61 | | | | 1.5 |
+| column (r lowest and highest, V) | | 0.403, 1.310 | | | | |
 | startup (ibias_ratio, worst) | 0.99993 | 0.99998 | 1.00000 | 1.00000 | 0.99996 | 0.95 to 1.05 |
 | comp (trip_error_mv, project bound 50) | 0.20 | 1.76 | 5.27 | 5.27 | 2.93 | 50 |
 | comp (decision_ns) | 10.9 | 7.7 | 4.6 | 13.3 | 5.7 | |
@@ -195,8 +202,13 @@ low-Vt PMOS cascode, which had only 0.14 V across it. The standard-Vt cascode br
 unity-feedback phase ph3 had 59.5 degrees at 105 C, with the 40 um input and the 1 um feedback
 switch. Summing-node switches of 1.5 and 2.85 um brought it to 64.39 degrees, which is above the
 limit but 0.6 degrees short of the 65-degree design target, as is the accumulator's phi1 loop at (d)
-with 64.32 degrees. Every other figure met its limit, and the adder's spread stays over its own share
-at every crossing, as it does at the locked corners.
+with 64.48 degrees. A third case fails now. At (b) the column converts well (0.60 LSB), but the
+forced +8/16 vector takes r to 1.310 V, and at ff, 1.62 V and 105 C the amplifier holds 66 dB only up
+to about 1.29 V (69.99 dB at 1.276 V, 65.8 dB at 1.300 V, 54.8 dB at 1.346 V), so its gain at r and
+30 mV beyond falls to about 64 and 57 dB. The swing rows of amp_ac take their levels from the locked
+corners, where the supply is 1.98 V at ff, so they do not see this case; it stands in the pending
+list. Every other figure met its limit, and the adder's spread stays over its own share at every
+crossing, as it does at the locked corners.
 
 ## Layout
 
@@ -208,7 +220,7 @@ units sit in a common-centroid row with dummies at both ends. In the adder the P
 transmission gate faces its NMOS half across a routing channel, the C2 switches sit next to C2, and
 the summing node and the floating plate of C2 run on the lowest tracks with a VCM shield beside them.
 Each drawn cell has a configuration of its own with the column's three corners and one row on the
-cell alone. The figures come from the CI run of commit e5042be, and `wiring` is the capacitance that
+cell alone. The figures come from the CI run of commit b2d4e0b, and `wiring` is the capacitance that
 extraction adds outside the devices.
 
 | Cell | Size (um) | Wiring (fF) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
@@ -222,9 +234,10 @@ Every bench of the column simulates the four drawn cells from their extracted ne
 only), and the bias, the accumulator and the drivers from their schematics with estimated wire loads.
 The adder passes DRC and LVS but misses its row at every corner. Its error spread is set by the
 amplifier's settling in ph4, where the 1.25 V output at ss_cold is still moving when the phase ends
-(168 to 178 ns of 185 to settle within 1.5 mV), and the spread was 0.25 mV with an ideal fast
-amplifier on the adder's schematic in a scratch run. The row stands open in the pending list with the attempts recorded
-among the design failures. A planted fault, a missing via between the PMOS cascode drains and the
+(168 to 178 ns of 185 to settle within 1.5 mV). With an ideal amplifier in place of its own, the
+drawn adder still spread by 0.71 mV at tt in a scratch run outside CI, so its switches alone use
+nearly the whole share. The row stands open in the pending list with the attempts recorded among the
+design failures. A planted fault, a missing via between the PMOS cascode drains and the
 amplifier output, is caught by the amplifier's LVS.
 
 ![Drawn cells](plots/layout.png)
@@ -233,7 +246,7 @@ The drawn cells side by side, plotted by `tools/plot_layout.py` from the GDS tha
 
 ## Plots
 
-Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit e5042be
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit b2d4e0b
 (amplifiers, adders, preamplifiers and comparators extracted, the rest schematic).
 
 ![Adder outputs during the forced +8/16 conversion at ss_cold](plots/residues_forced_positive.png)

@@ -22,6 +22,12 @@ Each entry is a failure met while designing the column, with its cause and the f
 
 **A capacitor on VBP seemed to fix the accumulator.** An ideal 30 pF from VBP to VDDA read 0.03 LSB at tt, 10 pF read 0.12 and 100 pF 0.18. Only the zero-weighted result moved, because the larger capacitor slows the bias drift after reset into the first conversion. It is not a fix and is not kept.
 
+**No gain left above 1.29 V at ff, 1.62 V and 105 C.** At this crossing the column bench's forced
++8/16 vector takes r to 1.310 V (the fast pixel delivers 7 % over the vector's nominal sum), and the
+amplifier gives 69.99 dB at 1.276 V, 65.8 dB at 1.300 V and 54.8 dB at 1.346 V, because the PMOS
+source and cascode share what is left of the 1.62 V supply. The conversion there is still within
+0.60 LSB. Not fixed; the earlier work on the same headroom is above.
+
 ## Accumulator
 
 **Gain 5 % high on a full-scale bit plane.** Cs was wired straight to the summing node. After the last active slot the input plate switch opened while Cf was still in feedback, and its signal-dependent charge (7.7 mV on P at 0.59 V) went onto Cf. A switch (acc_t) now connects Cs to the summing node in active slots only, and its driver opens it before the plate switches.
