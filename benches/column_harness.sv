@@ -69,7 +69,7 @@ module column_harness (
     column_controller controller (
         .clk, .rst_n, .sign, .magnitude, .height, .force_mid, .cmp_high, .cmp_low,
         .phases, .row_slot, .row_enable, .result, .result_valid, .calibrating,
-        .offset, .offset_load, .offset_in, .raw
+        .offset, .offset_load, .offset_in, .recalibrate(1'b0), .raw
     );
 
     assign {acc_r, acc_s, acc_z, acc_fb, acc_n, acc_t, acc_fo, acc_fz, acc_h1, acc_h2, acc_h3,

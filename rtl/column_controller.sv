@@ -5,7 +5,9 @@
 // on the two adders and a final decision. Each switch control is decoded one
 // phase ahead and registered, and every comparator decision is registered at
 // the edge after its latch phase, where it steers that phase's reference switch
-// and is added into the raw word R.
+// and is added into the raw word R. After reset, on a change of the latched
+// height and on request, sixteen zero-weighted conversions are summed into the
+// offset word, which is then taken off R before rounding.
 module column_controller (
     input  logic               clk,
     input  logic               rst_n,
@@ -24,6 +26,7 @@ module column_controller (
     output logic signed [16:0] offset,
     input  logic               offset_load,
     input  logic signed [16:0] offset_in,
+    input  logic               recalibrate,
     output logic signed [11:0] raw
 );
 
@@ -74,6 +77,7 @@ module column_controller (
     localparam int COMPARATOR_ON    = 13;
     localparam int FINAL_DECISION   = 97;
     localparam int RESULT_PHASE     = 99;
+    localparam int CALIBRATION_RUNS = 16;
 
     // Phase counter
     logic [6:0] phase;
@@ -88,10 +92,26 @@ module column_controller (
             phase <= next_phase;
     end
 
+    // Calibration decision at the end of phase 99
+    // A word written through offset_load at this boundary wins over a height change
+    // or a pending request, so a system that keeps one word per height can switch
+    // heights without sixteen calibration conversions.
+    logic [1:0] held_height;
+    logic [3:0] calibration_count;
+    logic       calibration_requested;
+    logic       offset_write;
+    logic       calibration_start;
+    logic       calibration_last;
+    logic       next_calibrating;
+
+    assign offset_write      = next_phase == 0 && offset_load && result_valid;
+    assign calibration_start = calibration_requested || recalibrate || height != held_height;
+    assign calibration_last  = calibrating && calibration_count == 4'(CALIBRATION_RUNS - 1);
+    assign next_calibrating  = !offset_write && (calibration_start || (calibrating && !calibration_last));
+
     // Coefficients, latched at phase 0
     logic [7:0]  held_sign;
     logic [31:0] held_magnitude;
-    logic [1:0]  held_height;
     logic        held_force_mid;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -102,9 +122,9 @@ module column_controller (
             held_force_mid <= 1'b0;
         end else if (next_phase == 0) begin
             held_sign      <= sign;
-            held_magnitude <= magnitude;
+            held_magnitude <= next_calibrating ? '0 : magnitude;
             held_height    <= height;
-            held_force_mid <= force_mid;
+            held_force_mid <= force_mid && !next_calibrating;
         end
     end
 
@@ -117,9 +137,9 @@ module column_controller (
     always_comb begin
         if (next_phase == 0) begin
             coefficient_sign      = sign;
-            coefficient_magnitude = magnitude;
+            coefficient_magnitude = next_calibrating ? '0 : magnitude;
             coefficient_height    = height;
-            coefficient_force_mid = force_mid;
+            coefficient_force_mid = force_mid && !next_calibrating;
         end else begin
             coefficient_sign      = held_sign;
             coefficient_magnitude = held_magnitude;
@@ -411,18 +431,42 @@ module column_controller (
         end
     end
 
-    // Offset word
-    // A write is taken only while result_valid is high, so the word read beside
-    // a result is always the one that result used.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            offset <= '0;
-        else if (offset_load && result_valid)
-            offset <= offset_in;
-    end
+    // Calibration and offset word
+    // Calibration conversions add their R into a sum beside the result, and the
+    // word changes only at the end of phase 99, so the word read beside a result
+    // is always the one that result used. A write is taken only in phase 99.
+    logic signed [16:0] calibration_sum;
 
-    // The start-up calibration is not built in this version, so calibrating
-    // stays low and the offset word comes from offset_load alone.
-    assign calibrating = 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            offset                <= '0;
+            calibrating           <= 1'b1;
+            calibration_requested <= 1'b1;
+            calibration_count     <= '0;
+            calibration_sum       <= '0;
+        end else begin
+            if (next_phase == RESULT_PHASE && calibrating)
+                calibration_sum <= calibration_sum + 17'(raw_sum);
+
+            if (next_phase == 0) begin
+                if (offset_write)
+                    offset <= offset_in;
+                else if (calibration_last)
+                    offset <= calibration_sum;
+
+                if (calibration_start) begin
+                    calibration_count <= '0;
+                    calibration_sum   <= '0;
+                end else if (calibrating) begin
+                    calibration_count <= calibration_count + 4'd1;
+                end
+
+                calibrating           <= next_calibrating;
+                calibration_requested <= 1'b0;
+            end else if (recalibrate) begin
+                calibration_requested <= 1'b1;
+            end
+        end
+    end
 
 endmodule

@@ -34,6 +34,7 @@ module controller_smoke_tb;
     logic signed [16:0] offset;
     logic               offset_load = 1'b0;
     logic signed [16:0] offset_in = '0;
+    logic               recalibrate = 1'b0;
     logic signed [11:0] raw;
 
     column_controller dut (.*);
@@ -353,9 +354,10 @@ module controller_smoke_tb;
         pixel = '{0.3, 0.7, 0.1, 0.5, 0.2, 0.6, 0.4, 0.8};
         add_vector("zero", 1'b0, 2);
 
+        // Conversion 0 is the first of the start-up calibration, and this write ends it.
         coefficient = '{15, 7, -9, 3, 0, 0, 0, 0};
         pixel = '{0.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
-        add_vector("bright pixel", 1'b0, 2);
+        add_vector("bright pixel", 1'b0, 2, 1'b1, 0);
 
         for (int trial = 0; trial < 3; trial++) begin
             random_vector(seed);
@@ -373,13 +375,14 @@ module controller_smoke_tb;
         coefficient = '{-15, -15, -15, -15, 0, 0, 0, 0};
         add_vector("full scale -15/16", 1'b0, 2);
 
-        // Slots beyond the height carry weight and light, and must be ignored.
+        // Slots beyond the height carry weight and light, and must be ignored. The
+        // offset word is written with each height change, so no calibration starts.
         coefficient = '{11, 15, -15, 15, 15, -15, 15, 15};
         pixel = '{0.6, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8};
-        add_vector("height 1", 1'b0, 0);
+        add_vector("height 1", 1'b0, 0, 1'b1, 0);
 
         random_vector(seed);
-        add_vector("height 8", 1'b0, 3);
+        add_vector("height 8", 1'b0, 3, 1'b1, 0);
 
         // Offset word: saturation both ways, a fractional word, then back to zero
         pixel = '{0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8};
@@ -440,6 +443,8 @@ module controller_smoke_tb;
               $sformatf("%s: result %0d, expected %0d", vector_name[index], result, nearest));
         check(offset == expected_offset,
               $sformatf("%s: offset word %0d, expected %0d", vector_name[index], offset, expected_offset));
+        check(calibrating == (index == 0),
+              $sformatf("%s: calibrating is %b", vector_name[index], calibrating));
         if (vector_minimum_residue[index] > 0.0)
             check(peak_residue >= vector_minimum_residue[index],
                   $sformatf("%s: residues peak at %.3f V only", vector_name[index], peak_residue));
@@ -491,7 +496,6 @@ module controller_smoke_tb;
         check(unknown_outputs == 0, "unknown outputs after reset");
         check(late_changes == 0, "outputs changed away from their clock edge");
         check(protocol_errors == 0, "switch protocol errors");
-        check(calibrating == 1'b0, "calibrating raised");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failed);

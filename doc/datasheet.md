@@ -48,11 +48,32 @@ capacitor ratio that sets the gain is Cs/Cf of the accumulator.
 | row_slot, row_enable | 3, 1 | row address of the active slot, held through both of its phases |
 | result, result_valid | 8, 1 | D and its one-clock strobe in phase 99 |
 | raw | 12 | R of the last conversion |
-| offset_load, offset_in, offset | 1, 17, 17 | offset word in R units with four fractional bits, written between conversions |
-| calibrating | 1 | held low, since the start-up calibration is not built yet |
+| offset_load, offset_in, offset | 1, 17, 17 | offset word in R units with four fractional bits, written in phase 99 only |
+| calibrating | 1 | high through each calibration conversion and under reset |
+| recalibrate | 1 | requests a calibration, which starts with the next conversion |
 
 Under reset the controller holds the three amplifiers in unity feedback with their input plates
 on VCM, so the first conversion after reset starts from a settled state.
+
+## Calibration
+
+The controller removes the column's offset by itself. A calibration is sixteen conversions with
+every coefficient and force_mid held at zero, at the latched height. Their raw words are summed
+into the offset word, so the word is sixteen times the mean raw offset, and it replaces the old
+word at the end of the sixteenth conversion. Results keep their strobe during a calibration and are
+formed with the old word, with calibrating high beside them.
+
+A calibration starts with the first conversion after reset, with any conversion whose latched
+height differs from the one before (the offset depends on the height code through the
+accumulator's charge injection), and with the conversion after a pulse on recalibrate. A new
+start in the middle of a calibration begins it again. For example, a system that changes from
+h = 3 to h = 0 gets sixteen calibration conversions at h = 0 and then results at h = 0.
+
+A word written through offset_load is taken only while result_valid is high, and it ends a
+calibration in progress. It also wins over a height change or a request at the same boundary, so
+a system that keeps one word per height can switch heights without waiting for a calibration.
+The transistor benches use this to end the start-up calibration after one zero-weighted
+conversion, whose raw word times 16 they write back.
 
 ## Blocks
 
@@ -155,9 +176,9 @@ rounding, with every sample converting all three sums. An earlier run on commit 
 this round's changes and with device bypass on, read 0.16 to 1.10 LSB (0.11 to 0.83 before rounding).
 
 The raw offset is calibrated out in operation. With a drift of 0.75 LSB over the temperature range,
-a calibration taken at one temperature leaves at most that much at another, while the offset depends
-on the height code through the accumulator's charge injection. The start-up calibration is not built
-yet, so the rule for recalibration is not set here.
+a calibration taken at one temperature leaves at most that much at another. The system should
+therefore assert recalibrate between frames once the sensor's temperature has moved since the last
+calibration.
 
 ## Crossed corners
 
