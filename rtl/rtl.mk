@@ -8,7 +8,7 @@ CONTROLLER_SOURCES := rtl/column_controller.sv
 HARNESS_SOURCES    := $(CONTROLLER_SOURCES) benches/column_harness.sv
 SMOKE_SOURCES      := $(CONTROLLER_SOURCES) tests/rtl/controller_smoke_tb.sv
 
-.PHONY: rtl-build rtl-smoke
+.PHONY: rtl-build rtl-smoke rtl-bench
 
 rtl-build: $(RTL_BUILD)/column_harness.vvp
 
@@ -23,3 +23,7 @@ $(RTL_BUILD)/controller_smoke_tb.vvp: $(SMOKE_SOURCES)
 # The testbench ends a failing run with $stop, which vvp -N turns into exit status 1.
 rtl-smoke: $(RTL_BUILD)/controller_smoke_tb.vvp
 	$(VVP) -N $<
+
+# Self-checking bench of the controller with the column's real-number model (the rtl bench of signoff)
+rtl-bench:
+	$(PYTHON) tools/rtl_bench.py

@@ -278,8 +278,30 @@ module controller_tb;
             check_conversion($sformatf("random %0d", trial), 1);
         end
 
+        // A start in the middle of a calibration begins it again.
+        test_name = "height change during a calibration";
+        for (int run = 0; run < 5; run++) begin
+            random_vector();
+            convert(2);
+            check(last_calibrating, $sformatf("conversion %0d at h = 2 not calibrating", run));
+        end
+        check_calibration("h = 1 to 2 to 3", 3);
+        zero_vector();
+        convert(3);
+        check_conversion("zero-weighted at h = 3", 3);
+
+        test_name = "request during a calibration";
+        recalibrate = 1'b1;
+        for (int run = 0; run < 5; run++) begin
+            random_vector();
+            convert(3);
+            check(last_calibrating, $sformatf("conversion %0d after the first request not calibrating", run));
+        end
+        recalibrate = 1'b1;
+        check_calibration("second request", 3);
+
         test_name = "height change to 2";
-        check_calibration("h = 1 to 2", 2);
+        check_calibration("h = 3 to 2", 2);
         calibrated_word = last_offset;
 
         // Rounding ties, from words that put a zero-weighted conversion on a half LSB

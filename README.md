@@ -50,7 +50,8 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
 | adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
 | offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
-| logic_bench, logic_reset, flow_* | | | not built |
+| logic_bench, logic_reset | no failure, no unknown output | | built, waits for the model |
+| flow_* | | | not built |
 
 The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
 own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
@@ -84,6 +85,7 @@ list (`signoff/pending`), which CI prints.
 | `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, and the drawn cells (`layout`) |
 | `layout` | GDS of col_preamp, col_comp, col_amp and col_adder in `build/gds/`, drawn by `tools/layout.py` from the schematics' sizes |
 | `test` | pytest of `tools/`, and the controller smoke testbench in Icarus |
+| `rtl-bench` | the controller's self-checking bench with the column's real-number model in Icarus (the rtl bench of the logic rows) |
 | `bench-NAME` | one bench at one corner (`CORNER=tt`, `ss_cold` or `ff_hot`) through `signoff sim` |
 | `mismatch-column` | the random signed sums over 8 mismatch samples at tt, outside CI (about 110 CPU-minutes) |
 | `signoff` | the whole sign-off run of the column |
@@ -97,6 +99,6 @@ list (`signoff/pending`), which CI prints.
 | `rtl/` | the SystemVerilog controller and its build rules |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, the bench pixel and the d_cosim harness |
 | `tools/` | measurement scripts, the vector generator, the drift bench, the layout script and the plot scripts |
-| `tests/` | pytest of `tools/`, the controller smoke test, the vectors in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest of `tools/`, the controller smoke test and self-checking bench, the vectors and model parameters in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the column's configuration, the locked limits, the drawn cells' configurations and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
