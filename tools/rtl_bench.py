@@ -15,6 +15,9 @@ FIGURES = ("failures", "unknown_outputs")
 def main():
     # COLUMN_MODEL names another model source, for work on the model itself.
     model = os.environ.get("COLUMN_MODEL", "rtl/column_model.sv")
+    if not (ROOT / model).is_file():
+        print(f"rtl bench: the column model {model} is missing", file=sys.stderr)
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="rtl_bench_"))
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "controller_tb.vvp"
