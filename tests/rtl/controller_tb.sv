@@ -457,6 +457,9 @@ module controller_tb;
         check_conversion("random after reset", 2);
 
         look_for_unknowns();
+        test_name = "unknown outputs";
+        check(unknown_seen == 0, $sformatf("%0d output bits were unknown at some edge after reset",
+                                           $countones(unknown_seen)));
         $display("%0d checks, %0d failed", checks, failures);
         $display("unknown_outputs = %0d", $countones(unknown_seen));
         $display("failures = %0d", failures);
