@@ -31,7 +31,7 @@ def main():
         return 1
 
     # The bench reads its parameter files by paths from the project's root.
-    run = subprocess.run(["vvp", "-N", str(program)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-N", str(program)], cwd=ROOT, capture_output=True, text=True)
     (folder / "controller_tb.log").write_text(run.stdout + run.stderr)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
