@@ -6,7 +6,7 @@ COLUMN_START_NS ?= 2500
 
 include rtl/rtl.mk
 
-.PHONY: all build vectors layout test pytest bench-% mismatch-column signoff ci clean
+.PHONY: all build vectors layout test pytest bench-% mismatch-column controller-flow signoff ci clean
 
 all: build
 
@@ -39,6 +39,10 @@ bench-%: build
 # The random signed sums over 8 mismatch samples at tt, about 110 CPU-minutes; outside CI.
 mismatch-column: build
 	signoff sim $(CONFIG) column_random --corner tt --samples 8
+
+# The controller routed on sky130hd, into build/flow
+controller-flow:
+	tools/controller_flow.sh
 
 signoff: build
 	signoff run $(CONFIG)

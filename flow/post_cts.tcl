@@ -1,0 +1,6 @@
+# Port delays against the built tree, then the timing repair that CTS skipped
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -144,6 +144,8 @@ transistors, 0.44 ns with four).
 
 **Smoke test missed two mutations.** A rounding constant of 63 in place of 64 and the strobe fault above both passed at first. Half-LSB tie vectors and a strobe check were added.
 
+**Reset recovery at the falling edge.** The first flow run gave every input, the reset included, half a period after the clock edge. The reset also clears the falling-edge register of the latch strobe, so its recovery check landed on the falling edge and the flow closed it with 0.07 ns to spare at the fast corner. The reset now has 20 % of the period, as it comes from a synchroniser on the phase clock, and the other inputs keep 60 %.
+
 ## Benches
 
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.
