@@ -6,7 +6,9 @@ export DESIGN_NAME = column_controller
 export PLATFORM    = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/column_controller.sv
+# The same sources as the Icarus builds
+CONTROLLER_SOURCES := $(shell sed -n 's/^CONTROLLER_SOURCES *:= *//p' $(PROJECT_DIR)/rtl/rtl.mk)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(CONTROLLER_SOURCES))
 export SDC_FILE      = $(FLOW_DIR)/column_controller.sdc
 
 # Timing at both kit corners

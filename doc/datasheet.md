@@ -231,6 +231,52 @@ amplifier output, is caught by the amplifier's LVS.
 
 The drawn cells side by side, plotted by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
+## Controller layout
+
+`tools/controller_flow.sh` (or `make controller-flow`) places and routes the controller on sky130hd
+with the kit's stock OpenROAD-flow-scripts. It reads the controller's sources as `rtl/rtl.mk` lists
+them, through Yosys's slang frontend, takes its configuration and constraints from `flow/`, and
+runs the flow into `build/flow`. Synthesis maps to the typical library, and every later step times
+and repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. The script prints the routing DRC errors plus the antenna-violating nets as `violations`,
+and the worst setup and hold slack over both corners on the extracted parasitics of the routed
+layout. A failed step, a missing report or a line that does not parse stops it with an error, so a
+figure is never read as zero. The bench `flow` in the column's configuration runs it once, with no
+corners of its own.
+
+| Constraint | Value |
+|---|---|
+| Clock clk | 192.3 ns (5.2 MHz) |
+| Inputs other than rst_n | 0 to 60 % of the period after the clock |
+| rst_n | 0 to 20 % of the period after the clock |
+| Outputs | valid 20 % of the period before the next edge, held for 0 ns |
+| Input driver, output load | sky130_fd_sc_hd__buf_4, 10 fF |
+| Derates, cells and nets | 0.95 early, 1.05 late |
+| Hold repair margin | 0.1 ns |
+
+The port delays count from the mean clock arrival at the registers once the tree is built, so the
+clock tree's latency is not charged to the ports. The flow therefore skips its timing repair in the
+clock-tree step and repairs after reading the constraints again with the tree in place
+(`flow/post_cts.tcl`). The inputs get 60 % of the period because the comparator decisions leave a
+latch that is strobed at the falling edge. The reset gets 20 %, because it also clears the
+falling-edge register of the latch strobe.
+
+| Result of the bench flow | Value |
+|---|---|
+| Die | 23,735 um2, 47 % of the core in cells |
+| Cells | 1306 without fill, 139 of them flip-flops |
+| Routing DRC errors, antenna-violating nets | 0, 0 |
+| Worst setup slack, slow / fast | 56.11 / 57.05 ns |
+| Worst hold slack, slow / fast | 0.504 / 0.160 ns |
+| Run time on 2 threads, three runs | 410 to 439 s wall, 622 to 660 CPU-seconds |
+
+The worst setup path is the reset's recovery at the falling-edge strobe register, and the worst
+hold path is a coefficient input into its holding register at the fast corner, which the hold
+repair left 0.06 ns above its margin. The core is sized for 35 % utilisation with a placement
+density of 0.55. A trial at 25 % and 0.45 also routed clean with the same slack to within 0.03 ns,
+and saved only 6 % of the CPU time for a die 40 % larger. Most of the run time goes to pin access,
+which the flow computes twice (about 85 s in global routing and 75 s in detailed routing, on
+2 threads), and to four iterations of detailed routing.
+
 ## Plots
 
 Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit e5042be
