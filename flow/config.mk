@@ -11,6 +11,11 @@ CONTROLLER_SOURCES := $(shell sed -n 's/^CONTROLLER_SOURCES *:= *//p' $(PROJECT_
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(CONTROLLER_SOURCES))
 export SDC_FILE      = $(FLOW_DIR)/column_controller.sdc
 
+# ABC takes the period in ps, where the stock flow would pass the SDC's 192.3 ns as it stands.
+# The phase clock is slow, so ABC maps for area.
+export ABC_CLOCK_PERIOD_IN_PS = 192300
+export ABC_AREA = 1
+
 # Timing at both kit corners
 LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

@@ -262,20 +262,23 @@ falling-edge register of the latch strobe.
 
 | Result of the bench flow | Value |
 |---|---|
-| Die | 23,735 um2, 47 % of the core in cells |
-| Cells | 1306 without fill, 139 of them flip-flops |
+| Die | 23,915 um2, 46 % of the core in cells |
+| Cells | 1462 without fill, 139 of them flip-flops |
 | Routing DRC errors, antenna-violating nets | 0, 0 |
-| Worst setup slack, slow / fast | 56.11 / 57.05 ns |
-| Worst hold slack, slow / fast | 0.504 / 0.160 ns |
-| Run time on 2 threads, three runs | 410 to 439 s wall, 622 to 660 CPU-seconds |
+| Worst setup slack, slow / fast | 56.06 / 57.03 ns |
+| Worst hold slack, slow / fast | 0.525 / 0.162 ns |
+| Run time on 2 threads | 323 s wall, 471 CPU-seconds |
 
 The worst setup path is the reset's recovery at the falling-edge strobe register, and the worst
-hold path is a coefficient input into its holding register at the fast corner, which the hold
+hold path is an input into its register (offset_in into the offset word) at the fast corner, which the hold
 repair left 0.06 ns above its margin. The core is sized for 35 % utilisation with a placement
 density of 0.55. A trial at 25 % and 0.45 also routed clean with the same slack to within 0.03 ns,
-and saved only 6 % of the CPU time for a die 40 % larger. Most of the run time goes to pin access,
-which the flow computes twice (about 85 s in global routing and 75 s in detailed routing, on
-2 threads), and to four iterations of detailed routing.
+but saved only 6 % of the CPU time for a die 40 % larger. Synthesis maps for area against the
+period in ps, because the stock flow hands ABC the SDC's period in ns as if it were ps, which
+asks for a 192 ps target. The area mapping gave the same cell area and slack to within 0.05 ns,
+and cut the run from 622 to 660 CPU-seconds to 471. Most of the run time goes to pin access,
+which the flow computes twice (about 50 s in global routing and again in detailed routing, on
+2 threads), and to five iterations of detailed routing.
 
 ## Plots
 
