@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Parameters of the column model from short block runs at the corner that signoff gives.
+
+Run as a command bench step (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set):
+    model_parameters.py [PARAMETER_FILE]
+It writes PARAMETER_FILE (default: SIGNOFF_DIR/model.parameters) and prints the block figures.
+"""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import make_vectors  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CONTROLLER = ROOT / "build" / "rtl" / "column_harness.vvp"
+
+VCM_V = 0.85
+VR_V = 0.4
+LSB_V = 2 * VR_V / 256
+PHASE_NS = 1000 / 5.2
+PHASES = 100
+START_NS = 2500.0
+SETTLE_NS = 2.0
+HELD_PHASE = 16
+FULL_PLANE_MAGNITUDE = 8
+FULL_PLANE_CURRENT_NA = 41.0
+SWEEP_LOW_V = 0.1
+SWEEP_HIGH_V = 1.0
+
+# Referred to T, each adder output's noise variance counts 4^-k (u_k) and 4^-(k+1) (r_k). Adder
+# B's clearing output r_0 enters u_1 whole, so it counts 1/4 as well.
+RESIDUE_NOISE_SHARE = 0.25 + sum(4.0 ** -k + 4.0 ** -(k + 1) for k in range(1, 9))
+
+NAMES = (
+    "gain_error_h0", "gain_error_h1", "gain_error_h2", "gain_error_h3",
+    "offset_h0", "offset_h1", "offset_h2", "offset_h3",
+    "adder_a_gain_error", "adder_a_offset_v", "adder_b_gain_error", "adder_b_offset_v",
+    "trip_high_v", "trip_low_v", "output_low_v", "output_high_v", "noise_rms_v",
+)
+
+IDEAL = {name: 0.0 for name in NAMES}
+IDEAL.update(trip_high_v=VR_V / 4, trip_low_v=-VR_V / 4, output_low_v=0.0, output_high_v=1.8)
+
+
+class ExtractionError(Exception):
+    pass
+
+
+# Parameter file
+
+def write_parameters(path, values, heading=()):
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ExtractionError(f"no value for {', '.join(missing)}")
+    lines = [f"# {line}" for line in heading]
+    for name in NAMES:
+        value = float(values[name])
+        if not math.isfinite(value):
+            raise ExtractionError(f"{name} is not a number")
+        lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """The same rules as the model's reader: every name once, nothing else."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 2:
+            raise ExtractionError(f"{path} line {number} is not 'name value'")
+        name, field = text
+        if name not in NAMES:
+            raise ExtractionError(f"{path} line {number}: unknown parameter {name}")
+        if name in values:
+            raise ExtractionError(f"{path} line {number}: {name} given twice")
+        try:
+            values[name] = float(field)
+        except ValueError:
+            raise ExtractionError(f"{path} line {number}: {field!r} is not a number") from None
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ExtractionError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+# Figures from block runs
+
+def echoed(text, name):
+    """The last 'name = value' that a deck printed."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise ExtractionError(f"the run printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ExtractionError(f"{name} = {found[-1]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ExtractionError(f"{name} is not a number")
+    return value
+
+
+def accumulator_terms(held_zero_v, held_full_v, ideal_step_v, vcm_v):
+    """Gain error of Cs/Cf and zero-input offset at P of one height code."""
+    if abs(ideal_step_v) < 1e-3:
+        raise ExtractionError(f"the full plane's ideal step of {ideal_step_v} V is too small to give a gain")
+    return (held_full_v - held_zero_v) / ideal_step_v - 1.0, held_zero_v - vcm_v
+
+
+ADDER_SET = re.compile(r"set\s+(\d+):\s+out\s+(\S+)\s+V,\s+expected\s+(\S+)\s+V,\s+error\s+(\S+)\s+mV")
+
+
+def adder_sets(text):
+    sets = {}
+    for match in ADDER_SET.finditer(text):
+        try:
+            out, expected = float(match[2]), float(match[3])
+        except ValueError:
+            raise ExtractionError(f"unreadable adder set line: {match[0]!r}") from None
+        sets[int(match[1])] = (expected, out)
+    if len(sets) < 3:
+        raise ExtractionError(f"the adder run gave {len(sets)} sets, at least 3 are needed")
+    return [sets[key] for key in sorted(sets)]
+
+
+def adder_terms(sets):
+    """Least-squares fit of out - expected = offset + gain_error (expected - VCM)."""
+    levels = [expected - VCM_V for expected, _ in sets]
+    errors = [out - expected for expected, out in sets]
+    count = len(sets)
+    mean_level = sum(levels) / count
+    mean_error = sum(errors) / count
+    spread = sum((level - mean_level) ** 2 for level in levels)
+    if spread < 1e-4:
+        raise ExtractionError("the adder sets do not spread enough to give a gain")
+    gain_error = sum((level - mean_level) * (error - mean_error) for level, error in zip(levels, errors)) / spread
+    return gain_error, mean_error - gain_error * mean_level
+
+
+def noise_per_output(residue_lsb_rms):
+    """rms noise added at each adder output so that the model's noise referred to T matches."""
+    if residue_lsb_rms < 0:
+        raise ExtractionError("negative noise estimate")
+    return residue_lsb_rms * LSB_V / math.sqrt(RESIDUE_NOISE_SHARE)
+
+
+def swing_limits(text):
+    low, high = echoed(text, "output_low_v"), echoed(text, "output_high_v")
+    if not low < VCM_V - VR_V < VCM_V + VR_V < high:
+        raise ExtractionError(f"the amplifier swings only from {low:.3f} to {high:.3f} V")
+    return low, high
+
+
+# Decks
+
+def phase_end_ns(conversion, phase):
+    return START_NS + (conversion * PHASES + phase + 1) * PHASE_NS - SETTLE_NS
+
+
+def absolute_includes(text, base, drop_circuits=True):
+    """Includes made absolute; the leaf cells' own files dropped, since the netlist brings them."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (base / match[1]).resolve()
+        if drop_circuits and target.parent == (ROOT / "circuits").resolve():
+            continue
+        if target.suffix == ".inc" and target.parent == BENCHES.resolve():
+            lines.append(absolute_includes(target.read_text(), target.parent, drop_circuits))
+        else:
+            lines.append(f".include {target}")
+    return "\n".join(lines)
+
+
+def block_deck(bench, header, netlist):
+    """A bench deck of benches/ with the corner's header and the cells' netlist."""
+    text = (BENCHES / bench).read_text()
+    title, body = text.split("\n", 1)
+    return f"{title} (model parameters)\n.include {header}\n.include {netlist}\n{absolute_includes(body, BENCHES)}\n"
+
+
+def accumulator_vectors():
+    vectors = []
+    for height in range(4):
+        rows = 2 ** height
+        currents = [FULL_PLANE_CURRENT_NA] * 8
+        vectors.append((f"zero_h{height}", height, 0, [0] * 8, currents))
+        vectors.append((f"full_h{height}", height, 0,
+                        [FULL_PLANE_MAGNITUDE if slot < rows else 0 for slot in range(8)], currents))
+    return vectors
+
+
+def accumulator_deck(folder, header, netlist):
+    """benches/accum.sp's circuit over a zero and a full-scale plane at each height code."""
+    vectors = accumulator_vectors()
+    (folder / "column_vectors.hex").write_text("\n".join(make_vectors.hex_lines(vectors)) + "\n")
+    (folder / "pixels.inc").write_text("\n".join(make_vectors.pixel_sources(vectors, START_NS * 1e-9)) + "\n")
+
+    text = (BENCHES / "accum.sp").read_text()
+    title, body = text.split("\n", 1)
+    circuit = body.split(".control", 1)[0]
+    circuit = re.sub(r"(?im)^\s*\.include\s+\.\./build/accum/pixels\.inc\s*$", f".include {folder / 'pixels.inc'}", circuit)
+    circuit = re.sub(r"sim_args=\[[^\]]*\]", 'sim_args=["./controller.vvp"]', circuit)
+
+    measures = []
+    for index, (name, height, _, coefficients, _) in enumerate(vectors):
+        measures.append(f"meas tran held_{index} find v(p) at={phase_end_ns(index, HELD_PHASE):.3f}n")
+        measures.append(f"meas tran vcm_{index} find v(vcm) at={phase_end_ns(index, HELD_PHASE):.3f}n")
+        for slot in range(2 ** height):
+            moment = phase_end_ns(index, 2 * slot + 1)
+            measures.append(f"meas tran reset_{index}_{slot} find v(colr) at={moment:.3f}n")
+            measures.append(f"meas tran signal_{index}_{slot} find v(cols) at={moment:.3f}n")
+            measures.append(f"let line_{index}_{slot} = reset_{index}_{slot} - signal_{index}_{slot}")
+    echoes = [f'echo "held_{index}_v = $&held_{index}"' for index in range(len(vectors))]
+    echoes += [f'echo "vcm_{index}_v = $&vcm_{index}"' for index in range(len(vectors))]
+    for index, (_, height, _, _, _) in enumerate(vectors):
+        echoes += [f'echo "line_{index}_{slot}_v = $&line_{index}_{slot}"' for slot in range(2 ** height)]
+    stop = phase_end_ns(len(vectors) - 1, HELD_PHASE) + 2 * PHASE_NS
+    control = "\n".join([
+        ".control", "set num_threads=1", "save v(p) v(colr) v(cols) v(vcm)",
+        f"tran 1n {stop:.0f}n 0 20n", *measures, *echoes, ".endc", ".end"])
+    return (f"{title.strip()} (model parameters, every height code)\n.include {header}\n.include {netlist}\n"
+            f"{absolute_includes(circuit, BENCHES)}\n{control}\n"), vectors
+
+
+def accumulator_figures(text, vectors):
+    terms = {}
+    for index in range(0, len(vectors), 2):
+        height = vectors[index][1]
+        rows = 2 ** height
+        held_zero = echoed(text, f"held_{index}_v")
+        held_full = echoed(text, f"held_{index + 1}_v")
+        vcm = echoed(text, f"vcm_{index}_v")
+        step = sum(echoed(text, f"line_{index + 1}_{slot}_v") for slot in range(rows)) / (2 * rows)
+        terms[height] = accumulator_terms(held_zero, held_full, step, vcm)
+    return terms
+
+
+SWING_DECK = """swing: output limits of the column amplifier, open loop over its input
+.include {header}
+.include {netlist}
+VDD VDDA 0 {{vdd}}
+XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
+XA VDDA 0 VBP VBCP VBCN G OUT col_amp
+XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
+XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
+CL OUT 0 0.5p
+VG G 0 0.5
+.control
+set num_threads=1
+dc VG {low} {high} 0.002
+let output_low_v = vecmin(v(out))
+let output_high_v = vecmax(v(out))
+echo "output_low_v = $&output_low_v"
+echo "output_high_v = $&output_high_v"
+.endc
+.end
+"""
+
+
+def run_deck(folder, text):
+    """Runs one deck in its own folder, and returns its log and CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    link = folder / "controller.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise ExtractionError(f"ngspice exited with {done.returncode} in {folder}")
+    return log_text, cpu
+
+
+def extract(folder, header, netlist, report=print):
+    """Runs the block decks in folder and returns the model's parameters and the CPU seconds used."""
+    folder = Path(folder)
+    values, cpu = {}, {}
+
+    (folder / "accum").mkdir(parents=True, exist_ok=True)
+    deck, vectors = accumulator_deck(folder / "accum", header, netlist)
+    text, cpu["accum"] = run_deck(folder / "accum", deck)
+    for height, (gain_error, offset) in accumulator_figures(text, vectors).items():
+        values[f"gain_error_h{height}"] = gain_error
+        values[f"offset_h{height}"] = offset
+
+    text, cpu["adder"] = run_deck(folder / "adder", block_deck("adder.sp", header, netlist))
+    gain_error, offset = adder_terms(adder_sets(text))
+    for adder in ("a", "b"):
+        values[f"adder_{adder}_gain_error"] = gain_error
+        values[f"adder_{adder}_offset_v"] = offset
+
+    text, cpu["comp_trip"] = run_deck(folder / "comp_trip", block_deck("comp_trip.sp", header, netlist))
+    values["trip_high_v"] = echoed(text, "trip_high_mv") / 1000
+    values["trip_low_v"] = echoed(text, "trip_low_mv") / 1000
+
+    text, cpu["swing"] = run_deck(folder / "swing", SWING_DECK.format(
+        header=header, netlist=netlist, low=SWEEP_LOW_V, high=SWEEP_HIGH_V))
+    values["output_low_v"], values["output_high_v"] = swing_limits(text)
+
+    text, cpu["noise"] = run_deck(folder / "noise", block_deck("noise.sp", header, netlist))
+    residue_lsb = echoed(text, "residue_lsb_rms")
+    values["noise_rms_v"] = noise_per_output(residue_lsb)
+
+    for name, seconds in cpu.items():
+        report(f"block run {name}: {seconds:.1f} CPU-seconds")
+    report(f"noise estimate at the residue: {residue_lsb:.4g} LSB rms")
+    for name in NAMES:
+        report(f"model parameter {name} = {values[name]:.6g}")
+    return values, sum(cpu.values())
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise ExtractionError(f"{', '.join(missing)} not set")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+
+
+def main(argv):
+    try:
+        folder, header, netlist = environment()
+        target = Path(argv[1]) if len(argv) > 1 else folder / "model.parameters"
+        values, cpu = extract(folder / "blocks", header, netlist)
+        write_parameters(target, values, [f"column model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+    except (ExtractionError, OSError) as error:
+        print(f"model_parameters: {error}", file=sys.stderr)
+        return 1
+    print(f"block_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
