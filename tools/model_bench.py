@@ -255,7 +255,7 @@ def transistor_column(folder, header, netlist, vectors):
     rig = model_parameters.absolute_includes((ROOT / "benches" / "column_rig.inc").read_text(), ROOT / "benches",
                                              drop_circuits=False)
     rig = re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./controller.vvp"]', rig)
-    stop = model_parameters.START_NS + len(vectors) * 100 * model_parameters.PHASE_NS - 100
+    stop = model_parameters.START_NS + len(vectors) * 100 * model_parameters.PHASE_NS + 150
     waves = ("v(colr) v(cols) v(xcol.p) v(xcol.u) v(xcol.r) v(acc_fo_v) v(vdda) v(vrefp) v(vcm) v(vrefn) "
              "i(vdda) i(vrefp0) i(vcm0) i(vrefn0)")
     deck = f"""agree: bench pixel, readout column and controller in d_cosim

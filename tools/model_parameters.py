@@ -27,7 +27,8 @@ PHASE_NS = 1000 / 5.2
 PHASES = 100
 START_NS = 2500.0
 SETTLE_NS = 2.0
-HELD_PHASE = 16
+FULL_PHASE = 16
+ZERO_PHASE = 33
 FULL_PLANE_MAGNITUDE = 8
 FULL_PLANE_CURRENT_NA = 41.0
 SWEEP_LOW_V = 0.1
@@ -190,18 +191,19 @@ def block_deck(bench, header, netlist):
 
 
 def accumulator_vectors():
-    vectors = []
+    """A zero-weighted conversion for the harness and the bias, then a plane-one-only coefficient
+    at each height code: plane 1 is full scale and plane 2, with every bit zero, gives the offset."""
+    currents = [FULL_PLANE_CURRENT_NA] * 8
+    vectors = [("zero", 3, 0, [0] * 8, currents)]
     for height in range(4):
         rows = 2 ** height
-        currents = [FULL_PLANE_CURRENT_NA] * 8
-        vectors.append((f"zero_h{height}", height, 0, [0] * 8, currents))
-        vectors.append((f"full_h{height}", height, 0,
+        vectors.append((f"plane_h{height}", height, 0,
                         [FULL_PLANE_MAGNITUDE if slot < rows else 0 for slot in range(8)], currents))
     return vectors
 
 
 def accumulator_deck(folder, header, netlist):
-    """benches/accum.sp's circuit over a zero and a full-scale plane at each height code."""
+    """benches/accum.sp's circuit over one full and one zero plane at each height code."""
     vectors = accumulator_vectors()
     (folder / "column_vectors.hex").write_text("\n".join(make_vectors.hex_lines(vectors)) + "\n")
     (folder / "pixels.inc").write_text("\n".join(make_vectors.pixel_sources(vectors, START_NS * 1e-9)) + "\n")
@@ -212,20 +214,22 @@ def accumulator_deck(folder, header, netlist):
     circuit = re.sub(r"(?im)^\s*\.include\s+\.\./build/accum/pixels\.inc\s*$", f".include {folder / 'pixels.inc'}", circuit)
     circuit = re.sub(r"sim_args=\[[^\]]*\]", 'sim_args=["./controller.vvp"]', circuit)
 
-    measures = []
-    for index, (name, height, _, coefficients, _) in enumerate(vectors):
-        measures.append(f"meas tran held_{index} find v(p) at={phase_end_ns(index, HELD_PHASE):.3f}n")
-        measures.append(f"meas tran vcm_{index} find v(vcm) at={phase_end_ns(index, HELD_PHASE):.3f}n")
+    measures, echoes = [], []
+    for index in range(1, len(vectors)):
+        height = vectors[index][1]
+        for name, phase in (("full", FULL_PHASE), ("zero", ZERO_PHASE)):
+            moment = phase_end_ns(index, phase)
+            measures.append(f"meas tran {name}_{index} find v(p) at={moment:.3f}n")
+            echoes.append(f'echo "{name}_{index}_v = $&{name}_{index}"')
+        measures.append(f"meas tran vcm_{index} find v(vcm) at={phase_end_ns(index, ZERO_PHASE):.3f}n")
+        echoes.append(f'echo "vcm_{index}_v = $&vcm_{index}"')
         for slot in range(2 ** height):
             moment = phase_end_ns(index, 2 * slot + 1)
             measures.append(f"meas tran reset_{index}_{slot} find v(colr) at={moment:.3f}n")
             measures.append(f"meas tran signal_{index}_{slot} find v(cols) at={moment:.3f}n")
             measures.append(f"let line_{index}_{slot} = reset_{index}_{slot} - signal_{index}_{slot}")
-    echoes = [f'echo "held_{index}_v = $&held_{index}"' for index in range(len(vectors))]
-    echoes += [f'echo "vcm_{index}_v = $&vcm_{index}"' for index in range(len(vectors))]
-    for index, (_, height, _, _, _) in enumerate(vectors):
-        echoes += [f'echo "line_{index}_{slot}_v = $&line_{index}_{slot}"' for slot in range(2 ** height)]
-    stop = phase_end_ns(len(vectors) - 1, HELD_PHASE) + 2 * PHASE_NS
+            echoes.append(f'echo "line_{index}_{slot}_v = $&line_{index}_{slot}"')
+    stop = phase_end_ns(len(vectors) - 1, ZERO_PHASE) + PHASE_NS
     control = "\n".join([
         ".control", "set num_threads=1", "save v(p) v(colr) v(cols) v(vcm)",
         f"tran 1n {stop:.0f}n 0 20n", *measures, *echoes, ".endc", ".end"])
@@ -235,14 +239,12 @@ def accumulator_deck(folder, header, netlist):
 
 def accumulator_figures(text, vectors):
     terms = {}
-    for index in range(0, len(vectors), 2):
+    for index in range(1, len(vectors)):
         height = vectors[index][1]
         rows = 2 ** height
-        held_zero = echoed(text, f"held_{index}_v")
-        held_full = echoed(text, f"held_{index + 1}_v")
-        vcm = echoed(text, f"vcm_{index}_v")
-        step = sum(echoed(text, f"line_{index + 1}_{slot}_v") for slot in range(rows)) / (2 * rows)
-        terms[height] = accumulator_terms(held_zero, held_full, step, vcm)
+        step = sum(echoed(text, f"line_{index}_{slot}_v") for slot in range(rows)) / (2 * rows)
+        terms[height] = accumulator_terms(echoed(text, f"zero_{index}_v"), echoed(text, f"full_{index}_v"),
+                                          step, echoed(text, f"vcm_{index}_v"))
     return terms
 
 

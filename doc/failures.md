@@ -144,6 +144,14 @@ transistors, 0.44 ns with four).
 
 **Smoke test missed two mutations.** A rounding constant of 63 in place of 64 and the strobe fault above both passed at first. Half-LSB tie vectors and a strobe check were added.
 
+## Model
+
+**Model noise 30 % above the estimate.** The first model sized its residue noise from the sixteen
+outputs u_1..u_8 and r_1..r_8 and read 0.324 LSB rms on zero-weighted conversions where 0.25 was
+asked for. Adder B's clearing output r_0 carries the same noise and enters u_1 whole, so it counts
+as much as u_1. The noise share now counts all 17 outputs, and 1000 noisy conversions read 0.240 and
+0.254 LSB rms for two seeds.
+
 ## Benches
 
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.

@@ -1,0 +1,91 @@
+# Real-number model of the column
+
+`rtl/column_model.sv` stands in for the column's analog part wherever the controller is simulated
+without transistors. It takes the controller's `phases`, `row_slot` and `row_enable` exactly as the
+column does and answers with `cmp_high` and `cmp_low`. At each phase edge the model reads the control
+word, works out which configuration each block is in, and applies that configuration's charge
+equation. So a controller that sequences a switch wrongly gets a wrong result from the model too.
+
+## Stages
+
+Voltages are absolute, with VCM = 0.85 V and Vr = 0.4 V. The bench gives only the difference
+COLR - COLS of each row, and the model places the two lines symmetrically about VCM.
+
+| Stage | Equation in the model | Error terms |
+|---|---|---|
+| accumulator, phi1 with acc_n | Cf reset, P = VCM | |
+| accumulator, phi2 of an active slot | P += (1 + gain_error_hN) (first - second sample) / (2H) + offset_hN / H | gain_error_hN, offset_hN for height code N |
+| adder A, entering ph4 | u = VCM + (1 + adder_a_gain_error)(Vin1 - Vin2 + Vin3 - VCM) + adder_a_offset_v + noise | finite gain, offset, noise |
+| adder B, entering ph4 | r = VCM + (1 + adder_b_gain_error)(Vin1 - Vin2 + Vin3 - VCM) + adder_b_offset_v + noise | finite gain, offset, noise |
+| every amplifier output | clipped to output_low_v .. output_high_v | swing |
+| comparators, rising cmp_lat | cmp_high = level - VCM > trip_high_v, cmp_low = level - VCM > trip_low_v | trip points |
+
+Each adder samples Vin1 in ph1, its reference (VREFP, VCM or VREFN) in ph2 and Vin3 in ph3, from
+whichever input the control word selects. The comparator level is (P + r)/2 with cmp_pr, (VCM + r)/2
+with cmp_zr, u with cmp_uu and r with cmp_rr. The offset of a plane is spread over its H active slots,
+so a full plane carries offset_hN whatever the slot count. Outside ph4 an adder output sits at VCM,
+and in ph2 at VCM + (Vin1 - Vin2)/2, as C2 = 2 C1 makes it.
+
+Noise is a seeded Gaussian sequence (xorshift32 and Box-Muller) added to each adder output as it
+enters ph4, 17 samples a conversion counting adder B's clearing output r_0. Referred to T, their
+variances add up to 0.25 + sum over k of (4^-k + 4^-(k+1)) = 0.667 times noise_rms_v squared, and
+noise_rms_v is sized so that this equals the estimate from the noise bench. We put the
+accumulator's share there too, so the model's noise is right in total but spread evenly over the
+cycles.
+
+## Interface
+
+| Item | Kind | Use |
+|---|---|---|
+| phases, row_slot, row_enable | input | the controller's outputs, unchanged |
+| cmp_high, cmp_low | output | latched decisions |
+| PARAMETER_FILE | string parameter | read at time 0 when set |
+| set_line(slot, difference_v) | task | COLR - COLS of the pixel in row slot |
+| set_noise(enable, seed) | task | noise on or off, and a new seed |
+| load_parameters(path) | task | reads a parameter file |
+| residue() | function | r_8 after the final decision, in volts, for the unquantized figure |
+
+Without a file the model is ideal: no gain or offset errors, trip points at VCM +/- Vr/4, outputs
+limited only by the rails, no noise.
+
+## Parameter file
+
+One `name value` pair a line, and `#` starts a comment. Every one of the names below must be given
+exactly once, and anything else (an unknown name, a second value, text after the number) stops the
+simulation with a fatal error.
+
+| Name | Unit | Source |
+|---|---|---|
+| gain_error_h0 .. gain_error_h3 | fraction | accumulator, full-scale plane against its delivered line differences |
+| offset_h0 .. offset_h3 | V at P | accumulator, zero-weighted plane |
+| adder_a_gain_error, adder_b_gain_error | fraction | adder, slope of a line fitted to its six settled sets |
+| adder_a_offset_v, adder_b_offset_v | V | adder, intercept of the same line |
+| trip_high_v, trip_low_v | V from VCM | comparator trip bisection |
+| output_low_v, output_high_v | V | amplifier swept open loop over its input |
+| noise_rms_v | V rms | noise estimate, residue_lsb_rms scaled as above |
+
+`tools/model_parameters.py` writes the file from block runs at the corner that signoff gives: the
+accumulator bench's circuit over a zero and a full-scale plane at each height code (eight conversions
+in one run), the adder bench, the comparator trip bench, the noise bench and a DC sweep of the
+amplifier. The drawn cells come from their extracted netlists. Both adders take the one adder run,
+since they are the same cell with the same load.
+
+## Benches
+
+| Bench | What runs | Figure |
+|---|---|---|
+| ramp | block runs, then a ramp of T from -129 to +128 LSB at 8 points a code, at every height code, after a calibration, noise off | inl_lsb: worst distance of the code transitions from the line through the first and last, over the four heights |
+| haar | block runs, then a 32 x 32 synthetic image (tests/cases/haar_image.py), low and high coefficients of each vertical pair at H = 2 and +/-15/16, after a calibration, noise on | psnr_db against the exact transform, with 120 LSB (a full-scale coefficient) as the peak |
+| agree | block runs, then the transistor column and the model on the zero, random1 and full_positive vectors with the transistors' delivered line differences, model noise off | delta_lsb: worst difference of the unquantized error (F - F_0)/8 - T/LSB |
+| offset | one transistor zero-weighted conversion per mismatch sample, then the model with that sample's raw offset | calibrated_lsb: mean output code of 64 zero-weighted conversions after a calibration, noise on |
+
+The ramp reaches 128 LSB with one pixel at up to 0.86 V, beyond the column's input range, because
+the model has no such limit and every code should be crossed. The ramp also prints
+transition_error_lsb, the worst distance from the ideal transitions at c - 1/2 LSB, which includes
+the accumulator's gain error. The start-up calibration is not yet in the controller, so
+`benches/model_bench.sv` runs it itself: sixteen zero-weighted conversions whose raw words it sums
+and writes through offset_load.
+
+The offset bench's model is ideal apart from the sample's raw offset, which sits at P, and the
+noise, which is set at the noise row's bound of 0.25 LSB rms. Its post step has no corner header, so
+it cannot run the block decks.
