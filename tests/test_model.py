@@ -113,6 +113,25 @@ def test_writer_refuses_missing_or_infinite_values(tmp_path):
         parameters.write_parameters(tmp_path / "p", dict(parameters.IDEAL, noise_rms_v=math.inf))
 
 
+def test_accumulator_figures_per_height_code():
+    vectors = parameters.accumulator_vectors()
+    assert vectors[0][1] == 3 and not any(vectors[0][3])
+    lines = []
+    for index in range(1, 5):
+        height = vectors[index][1]
+        rows = 2 ** height
+        lines += [f"full_{index}_v = {0.85 + 0.004 * height + 0.4 * (1 + 0.001 * index)}",
+                  f"zero_{index}_v = {0.85 + 0.004 * height}", f"vcm_{index}_v = 0.85"]
+        lines += [f"line_{index}_{slot}_v = 0.8" for slot in range(rows)]
+    terms = parameters.accumulator_figures("\n".join(lines), vectors)
+    for index in range(1, 5):
+        gain_error, offset = terms[index - 1]
+        assert gain_error == pytest.approx(0.001 * index)
+        assert offset == pytest.approx(0.004 * (index - 1))
+    with pytest.raises(parameters.ExtractionError):
+        parameters.accumulator_figures("\n".join(lines[:-1]), vectors)
+
+
 def test_block_deck_drops_the_cells_own_files():
     text = parameters.block_deck("comp_trip.sp", Path("/h.spice"), Path("/n.spice"))
     assert ".include /h.spice" in text and ".include /n.spice" in text

@@ -31,6 +31,8 @@ FULL_COEFFICIENT = 15
 RAMP_LOW_LSB = -129.0 + 1 / 16
 RAMP_HIGH_LSB = 128.0 + 1 / 16
 RAMP_STEPS_PER_LSB = 8
+# The smallest and the largest Cf; INL comes from the adders and comparators, which every height shares
+RAMP_HEIGHTS = (0, 3)
 HAAR_HEIGHT = 1
 HAAR_PEAK_LSB = 120.0
 HAAR_SEED = 20261
@@ -308,7 +310,7 @@ def ideal_lsb(vector, differences):
 def bench_ramp(folder, parameters):
     targets = ramp_points()
     worst, worst_ideal, heights = 0.0, 0.0, {}
-    for height in range(4):
+    for height in RAMP_HEIGHTS:
         conversions = run_model(folder, f"ramp_h{height}", ramp_jobs(height, targets), parameters)
         levels = transitions(targets, [item.result for item in conversions])
         value, ideal = inl(levels)

@@ -74,7 +74,7 @@ since they are the same cell with the same load.
 
 | Bench | What runs | Figure |
 |---|---|---|
-| ramp | block runs, then a ramp of T from -129 to +128 LSB at 8 points a code, at every height code, after a calibration, noise off | inl_lsb: worst distance of the code transitions from the line through the first and last, over the four heights |
+| ramp | block runs, then a ramp of T from -129 to +128 LSB at 8 points a code, at height codes 0 and 3, after a calibration, noise off | inl_lsb: worst distance of the code transitions from the line through the first and last, over both heights |
 | haar | block runs, then a 32 x 32 synthetic image (tests/cases/haar_image.py), low and high coefficients of each vertical pair at H = 2 and +/-15/16, after a calibration, noise on | psnr_db against the exact transform, with 120 LSB (a full-scale coefficient) as the peak |
 | agree | block runs, then the transistor column and the model on the zero, random1 and full_positive vectors with the transistors' delivered line differences, model noise off | delta_lsb: worst difference of the unquantized error (F - F_0)/8 - T/LSB |
 | offset | one transistor zero-weighted conversion per mismatch sample, then the model with that sample's raw offset | calibrated_lsb: mean output code of 64 zero-weighted conversions after a calibration, noise on |
