@@ -37,6 +37,10 @@ HAAR_HEIGHT = 1
 HAAR_PEAK_LSB = 120.0
 HAAR_SEED = 20261
 CALIBRATION_CONVERSIONS = 16
+AGREE_HEIGHT = 2
+
+# Height codes and noise that each bench's model needs from the block runs
+BLOCK_RUNS = {"ramp": (RAMP_HEIGHTS, False), "haar": ((HAAR_HEIGHT,), True), "agree": ((AGREE_HEIGHT,), False)}
 OFFSET_CONVERSIONS = 64
 
 LINE = re.compile(r"(?<![A-Za-z_])conversion\s+(\d+)\s+(calibration|measure)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)"
@@ -336,6 +340,8 @@ def bench_haar(folder, parameters):
 
 def bench_agree(folder, parameters, header, netlist):
     vectors = pick_vectors(AGREE_VECTORS)
+    if any(vector[1] != AGREE_HEIGHT for vector in vectors):
+        raise BenchError(f"the agreement vectors must all be at height code {AGREE_HEIGHT}")
     conversions, waves, cpu = transistor_column(folder / "column", header, netlist, vectors)
     differences, transistor = transistor_errors(conversions, waves, vectors)
     print(f"transistor conversions: {cpu:.1f} CPU-seconds")
@@ -371,10 +377,13 @@ def main(argv):
                 raise BenchError("agree runs the transistors, so it needs signoff's corner, not a parameter file")
         else:
             folder, header, netlist = model_parameters.environment()
-            values, block_cpu = model_parameters.extract(folder / "blocks", header, netlist)
+            heights, noise = BLOCK_RUNS[bench]
+            values, block_cpu, skipped = model_parameters.extract(folder / "blocks", header, netlist, heights, noise)
+            heading = [f"column model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"]
+            if skipped:
+                heading.append(f"left ideal for the {bench} bench, which does not use them: {', '.join(skipped)}")
             parameters = folder / "model.parameters"
-            model_parameters.write_parameters(
-                parameters, values, [f"column model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+            model_parameters.write_parameters(parameters, values, heading)
         if bench == "ramp":
             bench_ramp(folder, parameters)
         elif bench == "haar":

@@ -31,8 +31,6 @@ FULL_PHASE = 16
 ZERO_PHASE = 33
 FULL_PLANE_MAGNITUDE = 8
 FULL_PLANE_CURRENT_NA = 41.0
-SWEEP_LOW_V = 0.1
-SWEEP_HIGH_V = 1.0
 
 # Referred to T, each adder output's noise variance counts 4^-k (u_k) and 4^-(k+1) (r_k). Adder
 # B's clearing output r_0 enters u_1 whole, so it counts 1/4 as well.
@@ -190,21 +188,21 @@ def block_deck(bench, header, netlist):
     return f"{title} (model parameters)\n.include {header}\n.include {netlist}\n{absolute_includes(body, BENCHES)}\n"
 
 
-def accumulator_vectors():
-    """A zero-weighted conversion for the harness and the bias, then a plane-one-only coefficient
+def accumulator_vectors(heights=(0, 1, 2, 3)):
+    """A zero-weighted conversion, which the harness expects first, then a plane-one-only coefficient
     at each height code: plane 1 is full scale and plane 2, with every bit zero, gives the offset."""
     currents = [FULL_PLANE_CURRENT_NA] * 8
-    vectors = [("zero", 3, 0, [0] * 8, currents)]
-    for height in range(4):
+    vectors = [("zero", heights[-1], 0, [0] * 8, currents)]
+    for height in heights:
         rows = 2 ** height
         vectors.append((f"plane_h{height}", height, 0,
                         [FULL_PLANE_MAGNITUDE if slot < rows else 0 for slot in range(8)], currents))
     return vectors
 
 
-def accumulator_deck(folder, header, netlist):
-    """benches/accum.sp's circuit over one full and one zero plane at each height code."""
-    vectors = accumulator_vectors()
+def accumulator_deck(folder, header, netlist, heights=(0, 1, 2, 3)):
+    """benches/accum.sp's circuit over one full and one zero plane at each height code asked for."""
+    vectors = accumulator_vectors(heights)
     (folder / "column_vectors.hex").write_text("\n".join(make_vectors.hex_lines(vectors)) + "\n")
     (folder / "pixels.inc").write_text("\n".join(make_vectors.pixel_sources(vectors, START_NS * 1e-9)) + "\n")
 
@@ -213,6 +211,8 @@ def accumulator_deck(folder, header, netlist):
     circuit = body.split(".control", 1)[0]
     circuit = re.sub(r"(?im)^\s*\.include\s+\.\./build/accum/pixels\.inc\s*$", f".include {folder / 'pixels.inc'}", circuit)
     circuit = re.sub(r"sim_args=\[[^\]]*\]", 'sim_args=["./controller.vvp"]', circuit)
+    # KLU, as in the column rig, takes two thirds of the sparse solver's time here and moved P by 0.07 mV at most.
+    circuit = re.sub(r"(?im)^\.option bypass=0\s*$", ".option bypass=0 klu", circuit)
 
     measures, echoes = [], []
     for index in range(1, len(vectors)):
@@ -248,26 +248,40 @@ def accumulator_figures(text, vectors):
     return terms
 
 
-SWING_DECK = """swing: output limits of the column amplifier, open loop over its input
+# The amplifier in inverting unity gain, with 1 pF capacitors and 10 GOhm resistors that leave its
+# output resistance unloaded, ramped from mid-rail up into the top rail and then down into the bottom
+# one. Its output limits are where the gain from the summing node to the output falls below 100 V/V,
+# past which the adders' feedback error passes a few percent and the output no longer follows. The
+# high limit comes from the first leg and the low one from the second, after the recovery from the top.
+# A DC sweep needed gmin stepping at every point under signoff's ngspice settings, about 2 CPU-minutes.
+SWING_DECK = """swing: output limits of the column amplifier in inverting unity gain
 .include {header}
 .include {netlist}
 VDD VDDA 0 {{vdd}}
 XB VDDA 0 VBP VBCP VBCN VBN VBPC col_bias
-XA VDDA 0 VBP VBCP VBCN G OUT col_amp
+XA VDDA 0 VBP VBCP VBCN SUM OUT col_amp
 XL1 VDDA 0 VBP VBCP VBCN LO1 LO1 col_amp
 XL2 VDDA 0 VBP VBCP VBCN LO2 LO2 col_amp
+VIN IN 0 PWL(0 0.2 1u 0.2 11u -1.0 31u 2.2)
+RIN IN SUM 10g
+RFB SUM OUT 10g
+CIN IN SUM 1p
+CFB SUM OUT 1p
 CL OUT 0 0.5p
-VG G 0 0.5
 .control
 set num_threads=1
-dc VG {low} {high} 0.002
-let output_low_v = vecmin(v(out))
-let output_high_v = vecmax(v(out))
+tran 10n 31u 0 20n
+let gain = abs(deriv(v(out)) / deriv(v(sum)))
+let rising = (gain ge {gain}) * (time ge 1.5u) * (time le 11u)
+let falling = (gain ge {gain}) * (time ge 11u)
+let output_high_v = vecmax(v(out) * rising - 10 * (1 - rising))
+let output_low_v = vecmin(v(out) * falling + 10 * (1 - falling))
 echo "output_low_v = $&output_low_v"
 echo "output_high_v = $&output_high_v"
 .endc
 .end
 """
+SWING_GAIN = 100
 
 
 def run_deck(folder, text):
@@ -289,13 +303,16 @@ def run_deck(folder, text):
     return log_text, cpu
 
 
-def extract(folder, header, netlist, report=print):
-    """Runs the block decks in folder and returns the model's parameters and the CPU seconds used."""
+def extract(folder, header, netlist, heights=(0, 1, 2, 3), noise=True, report=print):
+    """Runs the block decks in folder and returns the model's parameters and the CPU seconds used.
+
+    A bench that converts at some height codes alone, or with its noise off, can skip the rest: the
+    height codes left out and the noise stay ideal, and the report says so."""
     folder = Path(folder)
-    values, cpu = {}, {}
+    values, cpu = dict(IDEAL), {}
 
     (folder / "accum").mkdir(parents=True, exist_ok=True)
-    deck, vectors = accumulator_deck(folder / "accum", header, netlist)
+    deck, vectors = accumulator_deck(folder / "accum", header, netlist, heights)
     text, cpu["accum"] = run_deck(folder / "accum", deck)
     for height, (gain_error, offset) in accumulator_figures(text, vectors).items():
         values[f"gain_error_h{height}"] = gain_error
@@ -311,20 +328,23 @@ def extract(folder, header, netlist, report=print):
     values["trip_high_v"] = echoed(text, "trip_high_mv") / 1000
     values["trip_low_v"] = echoed(text, "trip_low_mv") / 1000
 
-    text, cpu["swing"] = run_deck(folder / "swing", SWING_DECK.format(
-        header=header, netlist=netlist, low=SWEEP_LOW_V, high=SWEEP_HIGH_V))
+    text, cpu["swing"] = run_deck(folder / "swing", SWING_DECK.format(header=header, netlist=netlist, gain=SWING_GAIN))
     values["output_low_v"], values["output_high_v"] = swing_limits(text)
 
-    text, cpu["noise"] = run_deck(folder / "noise", block_deck("noise.sp", header, netlist))
-    residue_lsb = echoed(text, "residue_lsb_rms")
-    values["noise_rms_v"] = noise_per_output(residue_lsb)
+    if noise:
+        text, cpu["noise"] = run_deck(folder / "noise", block_deck("noise.sp", header, netlist))
+        residue_lsb = echoed(text, "residue_lsb_rms")
+        values["noise_rms_v"] = noise_per_output(residue_lsb)
+        report(f"noise estimate at the residue: {residue_lsb:.4g} LSB rms")
 
     for name, seconds in cpu.items():
         report(f"block run {name}: {seconds:.1f} CPU-seconds")
-    report(f"noise estimate at the residue: {residue_lsb:.4g} LSB rms")
+    skipped = [f"h{height}" for height in range(4) if height not in heights] + ([] if noise else ["noise"])
+    if skipped:
+        report(f"left ideal, since this bench does not use them: {', '.join(skipped)}")
     for name in NAMES:
         report(f"model parameter {name} = {values[name]:.6g}")
-    return values, sum(cpu.values())
+    return values, sum(cpu.values()), skipped
 
 
 def environment():
@@ -339,7 +359,7 @@ def main(argv):
     try:
         folder, header, netlist = environment()
         target = Path(argv[1]) if len(argv) > 1 else folder / "model.parameters"
-        values, cpu = extract(folder / "blocks", header, netlist)
+        values, cpu, _ = extract(folder / "blocks", header, netlist)
         write_parameters(target, values, [f"column model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
     except (ExtractionError, OSError) as error:
         print(f"model_parameters: {error}", file=sys.stderr)

@@ -61,7 +61,7 @@ simulation with a fatal error.
 | adder_a_gain_error, adder_b_gain_error | fraction | adder, slope of a line fitted to its six settled sets |
 | adder_a_offset_v, adder_b_offset_v | V | adder, intercept of the same line |
 | trip_high_v, trip_low_v | V from VCM | comparator trip bisection |
-| output_low_v, output_high_v | V | amplifier swept open loop over its input |
+| output_low_v, output_high_v | V | amplifier in inverting unity gain through 10 GOhm, swept across both rails: where its gain from the summing node falls below 100 V/V |
 | noise_rms_v | V rms | noise estimate, residue_lsb_rms scaled as above |
 
 `tools/model_parameters.py` writes the file from block runs at the corner that signoff gives: the
