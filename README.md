@@ -49,7 +49,7 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.75 LSB (tt, 105 C) | met |
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
 | adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
-| offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
+| offset_calibrated, inl, model_agreement, haar_psnr | | | first model runs only, see the model document |
 | logic_bench, logic_reset, flow_* | | | not built |
 
 The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
@@ -81,7 +81,7 @@ list (`signoff/pending`), which CI prints.
 
 | Make target | What it does |
 |---|---|
-| `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, and the drawn cells (`layout`) |
+| `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, the model bench for Icarus, and the drawn cells (`layout`) |
 | `layout` | GDS of col_preamp, col_comp, col_amp and col_adder in `build/gds/`, drawn by `tools/layout.py` from the schematics' sizes |
 | `test` | pytest of `tools/`, and the controller smoke testbench in Icarus |
 | `bench-NAME` | one bench at one corner (`CORNER=tt`, `ss_cold` or `ff_hot`) through `signoff sim` |
@@ -94,7 +94,7 @@ list (`signoff/pending`), which CI prints.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, and the column top `col_column` |
-| `rtl/` | the SystemVerilog controller and its build rules |
+| `rtl/` | the SystemVerilog controller, the real-number column model and their build rules |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, the bench pixel and the d_cosim harness |
 | `tools/` | measurement scripts, the vector generator, the drift bench, the layout script and the plot scripts |
 | `tests/` | pytest of `tools/`, the controller smoke test, the vectors in `tests/cases/` and the planted faults in `tests/faults/` |

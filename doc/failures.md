@@ -152,6 +152,16 @@ asked for. Adder B's clearing output r_0 carries the same noise and enters u_1 w
 as much as u_1. The noise share now counts all 17 outputs, and 1000 noisy conversions read 0.240 and
 0.254 LSB rms for two seeds.
 
+**Output limits at the rails.** The amplifier's limits were first taken as the extremes of an
+open-loop DC sweep, which are the rails (0.011 and 1.8 V at tt), so the model never clipped. They
+are now where the gain from the summing node to the output falls below 100 V/V, in inverting unity
+gain through 10 GOhm. With 1 MOhm the load alone held the gain near 230.
+
+**A DC sweep took 2 CPU-minutes.** Under signoff's ngspice settings (ngbehavior=hsa) every point of
+the amplifier's DC sweep needed gmin stepping, 112 to 138 CPU-seconds, where a plain ngspice run
+took 4. A transient ramp with 1 pF beside each 10 GOhm resistor takes 5 CPU-seconds, and its limits
+lie within 60 mV of the sweep's (0.148 and 1.421 V against 0.152 and 1.481 V at ss_cold).
+
 ## Benches
 
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.

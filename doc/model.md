@@ -89,3 +89,48 @@ and writes through offset_load.
 The offset bench's model is ideal apart from the sample's raw offset, which sits at P, and the
 noise, which is set at the noise row's bound of 0.25 LSB rms. Its post step has no corner header, so
 it cannot run the block decks.
+
+## First results
+
+These come from `signoff sim` runs of single benches on the first model, not from a CI run. The
+block runs use the extracted adder, amplifier, preamplifier and comparator and the schematic
+accumulator, bias and drivers. CPU times were taken on a shared machine.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| ramp.inl_lsb | 0.327 | 0.347 | 0.220 | at most 1 |
+| ramp.transition_error_lsb | 0.75 | 3.75 | 0.375 | |
+| agree.delta_lsb | 0.678 (random1) | 0.576 (random1) | 0.395 (full_positive) | at most 0.5 |
+| haar.psnr_db | 51.06 | 45.07 | HAARFF | at least 40 (stretch) |
+| offset.calibrated_lsb, 2 mismatch samples | 0.047, 0.094 | | | at most 0.5 |
+
+| Vector (agree) | Model error (LSB) | Transistor error (LSB) |
+|---|---|---|
+| random1, tt | -0.216 | +0.462 |
+| full_positive, tt | -0.112 | +0.356 |
+| random1, ss_cold | -0.411 | +0.164 |
+| full_positive, ss_cold | -0.459 | -0.180 |
+| random1, ff_hot | -0.111 | -0.277 |
+| full_positive, ff_hot | -0.220 | +0.175 |
+
+The model misses the agreement at tt and ss_cold. At tt the transistors read +0.36 to +0.62 LSB on
+every signal conversion of either sign (the column bench shows the same on all its vectors), and no
+block run that the model draws on shows such a term. The accumulator's full plane is within 0.05 %
+of its line differences at H = 4, and the six adder sets lie within 0.2 mV of a line. At ss_cold the
+accumulator run gives -0.36 % at H = 4, which puts the model's full-scale sum 0.28 LSB below the
+column's.
+
+The transition error at ss_cold is the accumulator at H = 1, whose full plane comes out 2.7 % low
+(0.52 % at tt). The ramp there reaches only 250 of the 255 transitions. At H = 2 the plane is 1.2 %
+low at ss_cold, which costs the Haar bench 6 dB against tt. H = 8 is within 0.06 % at every corner
+measured.
+
+| Bench, one corner | Block runs (CPU-s) | Model or transistor part (CPU-s) |
+|---|---|---|
+| ramp | about 180 (accumulator 3 conversions 90, adder 42, comparator 37, swing 5) | 41 to 54 in Icarus |
+| haar | 150 (accumulator 2 conversions 42, adder 34, comparator 34, swing 5, noise 36) | 11 in Icarus |
+| agree | 145 to 150 | 606 to 626 for the three transistor conversions, 1 in Icarus |
+| offset, per sample | none | 1.5 in Icarus, after the transistor conversion |
+
+Over three corners the model benches add about 55 CPU-minutes, 30 of them in agree's transistor
+conversions.
