@@ -101,7 +101,7 @@ accumulator, bias and drivers. CPU times were taken on a shared machine.
 | ramp.inl_lsb | 0.327 | 0.347 | 0.220 | at most 1 |
 | ramp.transition_error_lsb | 0.75 | 3.75 | 0.375 | |
 | agree.delta_lsb | 0.678 (random1) | 0.576 (random1) | 0.395 (full_positive) | at most 0.5 |
-| haar.psnr_db | 51.06 | 45.07 | HAARFF | at least 40 (stretch) |
+| haar.psnr_db | 51.06 | 45.07 | 50.74 | at least 40 (stretch) |
 | offset.calibrated_lsb, 2 mismatch samples | 0.047, 0.094 | | | at most 0.5 |
 
 | Vector (agree) | Model error (LSB) | Transistor error (LSB) |
