@@ -50,9 +50,9 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
 | amp_gain_swing_tt, _ss_cold, _ff_hot: gain 30 mV beyond the column's settled extremes (project rows) | at least 66 dB | 70.13, 70.79 and 68.04 dB (105, -40 and 105 C) | met |
 | adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
-| offset_calibrated, inl, model_agreement, haar_psnr | | | not built (model) |
-| logic_bench, logic_reset | no failure, no unknown output | | built, waits for the model |
-| flow_* | | | not built |
+| offset_calibrated, inl, model_agreement, haar_psnr | | | model built, see below |
+| logic_bench, logic_reset | no failure, no unknown output | | built |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | built |
 
 The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
 own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
@@ -83,7 +83,7 @@ list (`signoff/pending`), which CI prints.
 
 | Make target | What it does |
 |---|---|
-| `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, and the drawn cells (`layout`) |
+| `build` | vectors and bench-pixel exposures from `tests/cases/`, the controller harness for d_cosim, the model bench for Icarus, and the drawn cells (`layout`) |
 | `layout` | GDS of col_preamp, col_comp, col_amp and col_adder in `build/gds/`, drawn by `tools/layout.py` from the schematics' sizes |
 | `test` | pytest of `tools/`, and the controller smoke testbench in Icarus |
 | `rtl-bench` | the controller's self-checking bench with the column's real-number model in Icarus (the rtl bench of the logic rows) |
@@ -97,7 +97,7 @@ list (`signoff/pending`), which CI prints.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, and the column top `col_column` |
-| `rtl/` | the SystemVerilog controller and its build rules |
+| `rtl/` | the SystemVerilog controller, the real-number column model and their build rules |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, the bench pixel and the d_cosim harness |
 | `tools/` | measurement scripts, the vector generator, the drift bench, the layout script and the plot scripts |
 | `tests/` | pytest of `tools/`, the controller smoke test and self-checking bench, the vectors and model parameters in `tests/cases/` and the planted faults in `tests/faults/` |
