@@ -167,16 +167,16 @@ module column_harness (
 
     // Results, and the offset word after conversion 0
     // Inputs change at the falling edge of phase 99, half a period ahead of
-    // the edge that latches them.
+    // the edge that latches them. The word is written again at every later
+    // boundary, so that a change of height in a vector list starts no
+    // calibration: the transistor benches stand in for it with conversion 0.
     always @(negedge clk) begin
         offset_load <= 1'b0;
         if (rst_n && result_valid) begin
             $display("conversion %0d raw %0d final %0d result %0d offset %0d",
                      conversion, raw, controller.final_decision, result, offset);
-            if (conversion == 0) begin
-                offset_in   <= 17'(raw) <<< 4;
-                offset_load <= 1'b1;
-            end
+            offset_in   <= conversion == 0 ? 17'(raw) <<< 4 : offset;
+            offset_load <= 1'b1;
             conversion = conversion + 1;
             apply_vector(conversion);
         end
