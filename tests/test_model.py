@@ -306,31 +306,38 @@ def run(model_vvp, folder, jobs, values):
 
 
 def test_ideal_model_converts_exactly(model_vvp, tmp_path):
-    jobs = ["noise 0 0", bench.convert_line(2, 0, 0, [0.0] * 8),
+    # the controller calibrates after reset and after every change of height
+    jobs = ["noise 0 0", "calibrate 2", bench.convert_line(2, 0, 0, [0.0] * 8),
             bench.convert_line(2, 0, 0xFFFF, [0.8, 0.8, 0.8, 0.8, 0, 0, 0, 0]),
             bench.convert_line(2, 0x0F, 0xFFFF, [0.8, 0.8, 0.8, 0.8, 0, 0, 0, 0]),
-            bench.convert_line(3, 0xAA, 0xFFFFFFFF, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]),
-            bench.convert_line(0, 0, 0x9, [0.2345, 0, 0, 0, 0, 0, 0, 0])]
+            "calibrate 3", bench.convert_line(3, 0xAA, 0xFFFFFFFF, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]),
+            "calibrate 0", bench.convert_line(0, 0, 0x9, [0.2345, 0, 0, 0, 0, 0, 0, 0])]
     done = run(model_vvp, tmp_path, jobs, parameters.IDEAL)
     assert done.returncode == 0, done.stdout + done.stderr
-    conversions = bench.read_conversions(done.stdout)
+    conversions = [item for item in bench.read_conversions(done.stdout) if not item.calibration]
     assert [item.raw for item in conversions[:4]] == [0, 960, -960, -60]
     # 9/16 of 0.2345 V at g = 1/2, unquantized within a hundredth of an eighth-LSB
     assert conversions[4].unquantized == pytest.approx(0.5 * 9 / 16 * 0.2345 / LSB * 8, abs=0.01)
 
 
 def test_model_terms_move_the_result_with_their_sign(model_vvp, tmp_path):
-    jobs = ["noise 0 0", bench.convert_line(0, 0, 0, [0.0] * 8), bench.convert_line(0, 0, 0xF, [0.5] + [0.0] * 7)]
-    ideal = bench.read_conversions(run(model_vvp, tmp_path, jobs, parameters.IDEAL).stdout)
+    jobs = ["noise 0 0", "calibrate 0", bench.convert_line(0, 0, 0, [0.0] * 8),
+            bench.convert_line(0, 0, 0xF, [0.5] + [0.0] * 7)]
+
+    def measured(values):
+        conversions = bench.read_conversions(run(model_vvp, tmp_path, jobs, values).stdout)
+        return [item for item in conversions if not item.calibration]
+
+    ideal = measured(parameters.IDEAL)
     # 1 mV at P in every plane is 15/16 mV at T
-    shifted = bench.read_conversions(run(model_vvp, tmp_path, jobs, dict(parameters.IDEAL, offset_h0=0.001)).stdout)
+    shifted = measured(dict(parameters.IDEAL, offset_h0=0.001))
     assert (shifted[0].unquantized - ideal[0].unquantized) / 8 == pytest.approx(0.001 * 15 / 16 / LSB, abs=0.01)
     # a gain error of +1 % on Cs/Cf only scales the signal
-    gained = bench.read_conversions(run(model_vvp, tmp_path, jobs, dict(parameters.IDEAL, gain_error_h0=0.01)).stdout)
+    gained = measured(dict(parameters.IDEAL, gain_error_h0=0.01))
     signal = ideal[1].unquantized - ideal[0].unquantized
     assert gained[1].unquantized - gained[0].unquantized == pytest.approx(1.01 * signal, rel=1e-4)
     # a height code's offset stays in its own code
-    other = bench.read_conversions(run(model_vvp, tmp_path, jobs, dict(parameters.IDEAL, offset_h3=0.01)).stdout)
+    other = measured(dict(parameters.IDEAL, offset_h3=0.01))
     assert other[0].unquantized == pytest.approx(ideal[0].unquantized)
 
 
