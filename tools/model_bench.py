@@ -346,7 +346,8 @@ def bench_agree(folder, parameters, header, netlist):
     differences, transistor = transistor_errors(conversions, waves, vectors)
     print(f"transistor conversions: {cpu:.1f} CPU-seconds")
 
-    jobs = ["noise 0 0"]
+    # The controller calibrates after reset; the errors count from the zero-weighted vector after it.
+    jobs = ["noise 0 0", f"calibrate {AGREE_HEIGHT}"]
     for vector, delivered in zip(vectors, differences):
         sign, magnitude = coefficients_word(vector[3])
         jobs.append(convert_line(vector[1], sign, magnitude, delivered, vector[2]))
