@@ -53,8 +53,8 @@ column names the bench, vector or test that now covers it.
      - serious
      - Height and coefficients are latched at the start of each conversion. A height change starts a
        new calibration.
-     - latching: controller smoke test. Recalibration on a height change is not built yet and stands
-       in the pending list.
+     - latching: controller smoke test; recalibration on a height change: rtl bench (row
+       logic_bench) and the planted fault height_recalibration
    * - R6
      - The CPU budget left out the duplicate conversions of the agreement run and the reruns of planted
        faults, and came to about 125 minutes on 2 cores.
@@ -68,7 +68,8 @@ column names the bench, vector or test that now covers it.
      - serious
      - The model and the transistors are compared on the unquantized F, which adds the last residue to
        the decisions.
-     - column bench prints the unquantized error. The agreement run is not built yet.
+     - column bench prints the unquantized error; agree bench (row model_agreement) compares the
+       unquantized errors of the model and the transistors
    * - R8
      - A final decision on (VCM + r_8)/2 never fires, so R and R_0 each carried 1/8 LSB and the error
        stack reached 1.5 LSB with no margin.
@@ -116,7 +117,7 @@ here as stated.
 
 The first column, converting at all three corners on schematics, was reviewed again by reading its
 netlists, benches and waveforms. The findings below come from that review. N6, N7 and N9 concern
-the real-number model and the controller's own bench, which are not built yet.
+the real-number model and the controller's own bench.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +162,9 @@ the real-number model and the controller's own bench, which are not built yet.
        over the benches column, column_full and column_random, which run side by side.
      - CPU and wall time printed by the CI script; conversion_cpu_s of the column benches. Not yet
        closed: 186 to 199 CPU-seconds a conversion and 214.1 CPU-minutes for the CI run of commit
-       b2d4e0b (32 min 59 s on eight cores), because device bypass and the XSPICE trtol of 7 each
-       gave wrong conversions
+       b2d4e0b (32 min 59 s on eight cores), and 352.2 CPU-minutes and 61 min 25 s once the model,
+       the controller's benches and the flow were added (commit 67a4524), because device bypass and
+       the XSPICE trtol of 7 each gave wrong conversions
    * - N4
      - Every loops run reached its operating point only through ngspice's transient fallback.
      - moderate
@@ -178,15 +180,18 @@ the real-number model and the controller's own bench, which are not built yet.
    * - N6
      - Noise in the model turns offset_calibrated and the agreement into noise tails.
      - serious
-     - The calibrated offset is the mean of 64 conversions per mismatch sample, and the agreement
+     - The calibrated offset is the mean of 64 conversions per mismatch sample, taken after the
+       controller's own start-up calibration with the model's seeded noise on, and the agreement
        runs the model with its noise off.
-     - not built yet (model)
+     - offset bench (row offset_calibrated, 16 samples), agree bench (row model_agreement)
    * - N7
      - The height-change case of the controller's bench cannot fail without a height-dependent
        offset in its model.
      - serious
-     - The controller's bench gives its model a height-dependent test offset.
-     - not built yet (controller bench)
+     - The controller's bench gives its model a height-dependent test offset (10, 4, -3 and -7 mV
+       at P for the four height codes, and a drifted set for the recalibration request).
+     - rtl bench (rows logic_bench, logic_reset), with the cases of a calibration at h = 3 followed
+       by a zero-weighted conversion at h = 0; the planted fault height_recalibration
    * - N8
      - The raw offset moved from 6 LSB at ss_cold to 15 LSB at ff_hot, so a calibration taken cold
        left several LSB after a warm-up.
@@ -200,8 +205,9 @@ the real-number model and the controller's own bench, which are not built yet.
      - A fault aimed at offset_calibrated would rerun 16 transistor conversions a corner and would
        rarely be caught.
      - moderate
-     - The model-moving fault aims at inl.
-     - not built yet (model)
+     - The model-moving fault aims at inl: the PMOS cascode gate device of the bias with its width and
+       length swapped, which the model's adder block run reads as a 1.5 % gain error.
+     - ramp bench (row inl), planted fault cascode_gate_swapped
 
 Each block's shortest bench was also run outside CI at the crossings of process, supply, temperature
 and passives that the locked corners leave out (the datasheet lists every run). Three cases failed.

@@ -22,8 +22,9 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b2d4e0b (2026-12-20,
-`signoff run signoff/column.toml`, SIGNOFF OPEN). The amplifiers, adders, preamplifiers and
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 67a4524 (2026-12-20,
+`signoff run signoff/column.toml`, SIGNOFF OPEN); the transistor figures are the same as in the run
+of commit b2d4e0b, the last one that changed a circuit. The amplifiers, adders, preamplifiers and
 comparators are simulated from their extracted layout (capacitance only), and the bias, the
 accumulator and the drivers from their schematics with estimated wire loads. The noise is an
 estimate from .noise, because ngspice has no periodic noise analysis. Items still open stand in
@@ -50,16 +51,24 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
 | amp_gain_swing_tt, _ss_cold, _ff_hot: gain 30 mV beyond the column's settled extremes (project rows) | at least 66 dB | 70.13, 70.79 and 68.04 dB (105, -40 and 105 C) | met |
 | adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
-| offset_calibrated, inl, model_agreement, haar_psnr | | | model built, see below |
-| logic_bench, logic_reset | no failure, no unknown output | | built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | built |
+| offset_calibrated, 16 mismatch samples (model with the controller) | at most 0.5 LSB | 0.141 LSB (tt) | met |
+| inl, full ramp at H = 1 and 8 (model) | at most 1 LSB | 0.347 LSB (ss_cold) | met |
+| model_agreement, model against transistors | at most 0.5 LSB | 0.679 LSB (tt, random1) | open |
+| haar_psnr, one-level Haar transform (model, stretch) | at least 40 dB | 45.1 dB (ss_cold) | met |
+| logic_bench, controller's self-checking bench (Icarus) | no failure | 0 of 249 checks | met |
+| logic_reset, unknown controller outputs after reset (Icarus) | none | 0 | met |
+| flow_violations, routed on sky130hd (OpenROAD) | none | 0 | met |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 56.16 ns | met |
+| flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.165 ns | met |
 
 The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a configuration of their
 own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
 LVS but misses its own row, so its configuration ends SIGNOFF OPEN. The planted faults (a start-up
-device cut off from the bias, a missing via on the amplifier output) are caught. A conversion took
-186 to 199 CPU-seconds with every core busy, over the 100-second goal, and the CI run took 32 min 59 s
-on eight cores and 214.1 CPU-minutes, over its 30-minute and 120-CPU-minute aims.
+device cut off from the bias, a missing via on the amplifier output, a controller that no longer
+recalibrates on a height change, and a bias device with its width and length swapped, which the
+model's ramp catches) are caught. A conversion took 189 to 251 CPU-seconds with every core busy,
+over the 100-second goal, and the CI run took 61 min 25 s on eight cores and 352.2 CPU-minutes,
+over its 30-minute and 180-CPU-minute aims.
 
 ## Running it
 

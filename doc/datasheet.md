@@ -73,7 +73,8 @@ A word written through offset_load is taken only while result_valid is high, and
 calibration in progress. It also wins over a height change or a request at the same boundary, so
 a system that keeps one word per height can switch heights without waiting for a calibration.
 The transistor benches use this to end the start-up calibration after one zero-weighted
-conversion, whose raw word times 16 they write back.
+conversion, whose raw word times 16 they write back, and they write the same word again at every
+later boundary, so that a change of height in their vector lists starts no calibration.
 
 ## Blocks
 
@@ -181,6 +182,30 @@ The raw offset is calibrated out in operation. With a drift of 0.5 LSB over the 
 a calibration taken at one temperature leaves at most that much at another. The system should
 therefore assert recalibrate between frames once the sensor's temperature has moved since the last
 calibration.
+
+### Model and controller
+
+The real-number model of the column (`rtl/column_model.sv`, described in the model document) takes
+its parameters from short block runs at each corner, with the drawn cells extracted. Its figures
+come from the same CI run of commit 67a4524.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| INL of the code transitions, ramp at H = 1 and 8 (LSB) | 0.327 | 0.347 | 0.220 | 1 |
+| Worst distance from the ideal transitions, same ramp (LSB) | 0.75 | 3.75 | 0.375 | |
+| Model against transistors, unquantized error (LSB) | 0.679 | 0.576 | 0.395 | 0.5 |
+| One-level Haar transform of a 32 x 32 image at H = 2 (dB) | 51.06 | 45.07 | 50.74 | 40 (stretch) |
+
+After the controller's own start-up calibration, with the model's noise on at the noise row's bound,
+the mean code of 64 zero-weighted conversions is 0 to 0.141 LSB over the 16 mismatch samples at tt
+(limit 0.5). The model misses the agreement at tt and ss_cold: at tt every signal conversion of the
+transistor column reads 0.36 to 0.62 LSB above the zero-weighted one, and no block run that the
+model draws on shows such a term (see the unquantized error above). The ideal-transition figure at
+ss_cold is the accumulator's gain at H = 1, which the model's block run reads as 2.7 % low (0.5 %
+at tt); no transistor bench of the column converts at H = 1, and this stands in the pending list.
+
+The controller's self-checking bench passes its 249 checks with no unknown output after reset, and
+the controller routes on sky130hd with no violation (see Controller layout).
 
 ## Crossed corners
 
@@ -296,12 +321,16 @@ falling-edge register of the latch strobe.
 
 | Result of the bench flow | Value |
 |---|---|
-| Die | 23,915 um2, 46 % of the core in cells |
-| Cells | 1462 without fill, 139 of them flip-flops |
+| Die (run on the controller before its calibration was added) | 23,915 um2, 46 % of the core in cells |
+| Cells (same run) | 1462 without fill, 139 of them flip-flops |
 | Routing DRC errors, antenna-violating nets | 0, 0 |
-| Worst setup slack, slow / fast | 56.06 / 57.03 ns |
-| Worst hold slack, slow / fast | 0.525 / 0.162 ns |
-| Run time on 2 threads | 323 s wall, 471 CPU-seconds |
+| Worst setup slack, slow / fast | 56.16 / 57.09 ns |
+| Worst hold slack, slow / fast | 0.530 / 0.165 ns |
+| Run time on 2 threads, in CI with every core busy | 538 s wall, 745 CPU-seconds |
+
+The slack and run time come from the CI run of commit 67a4524, on the controller with its
+calibration. The die and cell counts come from a run of the flow bench before the calibration was
+added; the CI run did not print them.
 
 The worst setup path is the reset's recovery at the falling-edge strobe register, and the worst
 hold path is an input into its register (offset_in into the offset word) at the fast corner, which the hold

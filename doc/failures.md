@@ -170,6 +170,14 @@ the amplifier's DC sweep needed gmin stepping, 112 to 138 CPU-seconds, where a p
 took 4. A transient ramp with 1 pF beside each 10 GOhm resistor takes 5 CPU-seconds, and its limits
 lie within 60 mV of the sweep's (0.148 and 1.421 V against 0.152 and 1.481 V at ss_cold).
 
+**The model's accumulator run read no gain at H = 8.** Once the controller started a calibration on
+every change of height, the accumulator block run, which converts at several height codes in one
+vector list, got sixteen zero-weighted calibration conversions where its H = 8 plane should have
+been, and the model's ramp found no transitions. The d_cosim harness now writes the offset word at
+every conversion boundary (conversion 0's word times 16, then the same word again), which the
+controller takes in place of a calibration, and the model's own bench lists the controller's
+calibrations and stops if they fall anywhere else.
+
 ## Benches
 
 **Control nets silently shorted.** ngspice node names ignore case, so a control node `co` was the net of port CO. Control source nodes now carry a `ctl_` prefix.

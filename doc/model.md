@@ -82,9 +82,10 @@ since they are the same cell with the same load.
 The ramp reaches 128 LSB with one pixel at up to 0.86 V, beyond the column's input range, because
 the model has no such limit and every code should be crossed. The ramp also prints
 transition_error_lsb, the worst distance from the ideal transitions at c - 1/2 LSB, which includes
-the accumulator's gain error. The start-up calibration is not yet in the controller, so
-`benches/model_bench.sv` runs it itself: sixteen zero-weighted conversions whose raw words it sums
-and writes through offset_load.
+the accumulator's gain error. The calibration is the controller's own: after reset and after each
+change of height it runs sixteen zero-weighted conversions and holds the sum of their raw words as
+its offset word. `benches/model_bench.sv` marks those conversions in its list, stops if the
+controller calibrates in any other conversion, and checks the word against the raw words it read.
 
 The offset bench's model is ideal apart from the sample's raw offset, which sits at P, and the
 noise, which is set at the noise row's bound of 0.25 LSB rms. Its post step has no corner header, so
@@ -92,9 +93,10 @@ it cannot run the block decks.
 
 ## First results
 
-These come from `signoff sim` runs of single benches on the first model, not from a CI run. The
-block runs use the extracted adder, amplifier, preamplifier and comparator and the schematic
-accumulator, bias and drivers. CPU times were taken on a shared machine.
+These come from `signoff sim` runs of single benches on the first model; the CI run of commit
+67a4524 gave the same figures (agree 0.679 at tt, offset_calibrated 0 to 0.141 LSB over its 16
+samples). The block runs use the extracted adder, amplifier, preamplifier and comparator and the
+schematic accumulator, bias and drivers. CPU times were taken on a shared machine.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
