@@ -144,6 +144,15 @@ module controller_tb;
         last_calibrating = calibrating;
     endtask
 
+    task automatic random_trials(input int h);
+        test_name = $sformatf("random at h = %0d", h);
+        for (int trial = 0; trial < 6; trial++) begin
+            random_vector();
+            convert(h);
+            check_conversion($sformatf("random %0d", trial), h);
+        end
+    endtask
+
     task automatic write_offset(input int word);
         offset_in   = 17'(word);
         offset_load = 1'b1;
@@ -238,21 +247,11 @@ module controller_tb;
         check(last_result == 0, $sformatf("zero-weighted result %0d after start-up", last_result));
 
         // Random signed coefficients at every height, each reached by a height change
-        test_name = "random at h = 2";
-        for (int trial = 0; trial < 6; trial++) begin
-            random_vector();
-            convert(2);
-            check_conversion($sformatf("random %0d", trial), 2);
-        end
+        random_trials(2);
 
         test_name = "height change to 3";
         check_calibration("h = 2 to 3", 3);
-        test_name = "random at h = 3";
-        for (int trial = 0; trial < 6; trial++) begin
-            random_vector();
-            convert(3);
-            check_conversion($sformatf("random %0d", trial), 3);
-        end
+        random_trials(3);
 
         // The model's offsets at h = 3 and h = 0 differ by several LSB.
         test_name = "calibrated at h = 3, converted at h = 0";
@@ -262,21 +261,11 @@ module controller_tb;
         check_conversion("zero-weighted at h = 0", 0);
         check(last_result == 0, $sformatf("zero-weighted result %0d at h = 0", last_result));
 
-        test_name = "random at h = 0";
-        for (int trial = 0; trial < 6; trial++) begin
-            random_vector();
-            convert(0);
-            check_conversion($sformatf("random %0d", trial), 0);
-        end
+        random_trials(0);
 
         test_name = "height change to 1";
         check_calibration("h = 0 to 1", 1);
-        test_name = "random at h = 1";
-        for (int trial = 0; trial < 6; trial++) begin
-            random_vector();
-            convert(1);
-            check_conversion($sformatf("random %0d", trial), 1);
-        end
+        random_trials(1);
 
         // A start in the middle of a calibration begins it again.
         test_name = "height change during a calibration";
