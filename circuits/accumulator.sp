@@ -28,8 +28,9 @@ XMZP A ZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.
 * Summing node near 0.5 V. Its channel charge, left on the summing node when phi1 ends, moves into
 * Cf in phi2 once a slot, and was the column's offset: as a low-Vt 3/0.35 device it held P 7 to
 * 17 mV above VCM after one zero-weighted bit plane (2 to 6 LSB). A standard-Vt device at the
-* shortest length carries a third of that charge at a lower on-resistance, and its gate still has
-* 0.3 V of overdrive at ss, -40 C and 1.62 V. Net of XMN's charge, P now sits about 1 mV above
+* shortest length carries about a third of that charge (W L Vov, a hand estimate) at a lower
+* on-resistance, and by the same estimate its gate keeps about 0.3 V of overdrive at ss, -40 C and
+* 1.62 V; the column converts at ss_cold with it. Net of XMN's charge, P now sits about 1 mV above
 * VCM at every corner (4 um: 4 to 6 mV; XMN as a standard-Vt device too: 4 to 9 mV). Its
 * resistance and the summing-node capacitance form the second pole of phi1.
 XMFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W L Vov about a third of the low-Vt 3/0.35 device's
