@@ -6,13 +6,13 @@ COLUMN_START_NS ?= 2500
 
 include rtl/rtl.mk
 
-.PHONY: all build vectors layout test pytest bench-% mismatch-column controller-flow signoff ci clean
+.PHONY: all build vectors layout test pytest bench-% mismatch-column column-heights controller-flow signoff ci clean
 
 all: build
 
 build: vectors rtl-build layout
 
-VECTOR_SETS := column column_full column_random accum offset
+VECTOR_SETS := column column_full column_random column_heights accum offset
 
 vectors: $(foreach set,$(VECTOR_SETS),build/$(set)/column_vectors.hex)
 
@@ -39,6 +39,10 @@ bench-%: build
 # The random signed sums over 8 mismatch samples at tt, about 110 CPU-minutes; outside CI.
 mismatch-column: build
 	signoff sim $(CONFIG) column_random --corner tt --samples 8
+
+# Sums at H = 1, 2 and 8 on transistors at the three corners, about 50 CPU-minutes a corner; outside CI.
+column-heights: build
+	signoff sim benches/heights.toml column_heights --corner tt,ss_cold,ff_hot
 
 # The controller routed on sky130hd, into build/flow
 controller-flow:

@@ -149,3 +149,43 @@ def test_cpu_seconds_read_and_missing():
 def test_conversion_line_after_progress_output():
     text = " Reference value :  4.08664e-05conversion 0 raw 329 final 1 result 31 offset 1296\n"
     assert post.read_conversions(text, 1)[0].raw == 329
+
+
+def test_each_height_is_read_against_its_own_zero_weighted_conversion():
+    vectors = [vector("zero", [0, 0, 0, 0], [0.4] * 4), vector("bright", [15, -15, 15, -15], [0.8, 0, 0, 0]),
+               vector("zero_h1", [0], [0.4], height=0), vector("full_h1", [15], [0.8], height=0)]
+    differences = [[0.4] * 4 + [0] * 4, [0.8, 0, 0, 0] + [0] * 4, [0.4] + [0] * 7, [0.8] + [0] * 7]
+    waves = make_waves(vectors, differences, [0.85] * 4)
+    # T = 1/2 * 15/16 * 0.8 V = 120 LSB at H = 1; the H = 1 reference reads 40 eighth-LSB units high
+    raws = [0, 240, 40, 40 + 960]
+    values, report = post.figures(vectors, conversions([0, 30, 5, 125], raws=raws), waves)
+    assert [item[1] for item in report] == [0, 30, 0, 120]
+    assert report[3][3] == pytest.approx(0.0, abs=1e-6)
+    assert report[3][4] == pytest.approx(0.0, abs=1e-6)
+    # against conversion 0 instead, the H = 1 vector would be 5 LSB off
+    raws = [0, 240, 0, 40 + 960]
+    values, report = post.figures(vectors, conversions([0, 30, 0, 125], raws=raws), waves)
+    assert report[3][1] == 125 and report[3][3] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_rounding_half_up_and_saturation():
+    assert post.rounded_result(12, 0) == 2
+    assert post.rounded_result(-12, 0) == -1
+    assert post.rounded_result(11, 0) == 1
+    assert post.rounded_result(-13, 0) == -2
+    assert post.rounded_result(20, 8) == 2
+    assert post.rounded_result(8, 20) == -1
+    assert post.rounded_result(2000, 0) == 127
+    assert post.rounded_result(-2000, 0) == -128
+
+
+def test_height_without_reference_fails():
+    vectors = [vector("zero", [0, 0, 0, 0], [0.4] * 4), vector("full_h1", [15], [0.8], height=0)]
+    with pytest.raises(post.BenchError, match="no zero-weighted conversion"):
+        post.references(vectors)
+
+
+def test_controller_disagreeing_with_its_raw_word_fails():
+    vectors = [vector("zero", [0, 0, 0, 0], [0.4] * 4), vector("bright", [15, -15, 15, -15], [0.8, 0, 0, 0])]
+    with pytest.raises(post.BenchError, match="controller gave"):
+        post.results(vectors, conversions([0, 31], raws=[0, 240]))

@@ -235,6 +235,28 @@ def test_unquantized_error_known_answer():
         bench.model_errors(conversions[:1], [0.0])
 
 
+def test_unquantized_error_against_the_reference_of_its_height():
+    conversions = [conversion(0, 16, 0, 0.85), conversion(1, 256, 0, 0.85),
+                   conversion(2, 40, 0, 0.85), conversion(3, 1000, 0, 0.85)]
+    errors = bench.model_errors(conversions, [0.0, 30.0, 0.0, 120.0], [0, 0, 2, 2])
+    assert errors == [pytest.approx(0.0), pytest.approx(0.0), pytest.approx(0.0)]
+    errors = bench.model_errors(conversions, [0.0, 30.0, 0.0, 120.0])
+    assert errors[2] == pytest.approx(3.0)
+    with pytest.raises(bench.BenchError):
+        bench.model_errors(conversions, [0.0, 30.0, 0.0, 120.0], [0, 0])
+
+
+def test_agreement_jobs_calibrate_at_each_change_of_height():
+    vectors = bench.pick_vectors(bench.AGREE_VECTORS)
+    differences = [[0.1 * slot for slot in range(8)] for _ in vectors]
+    jobs = bench.agree_jobs(vectors, differences)
+    assert jobs[0] == "noise 0 0"
+    assert [job for job in jobs if job.startswith("calibrate")] == ["calibrate 2", "calibrate 0"]
+    assert jobs.index("calibrate 0") == 5
+    assert sum(job.startswith("convert") for job in jobs) == len(vectors)
+    assert jobs[7].startswith("convert 0 0 00 0000000f ")
+
+
 def test_agreement_takes_the_worst_vector_in_either_order():
     assert bench.agreement({"a": 0.1, "b": -0.3}, {"a": 0.2, "b": 0.1}) == (pytest.approx(0.4), "b")
     assert bench.agreement({"a": 0.2, "b": 0.1}, {"a": 0.1, "b": -0.3}) == (pytest.approx(0.4), "b")
@@ -246,8 +268,10 @@ def test_agreement_takes_the_worst_vector_in_either_order():
 
 def test_agreement_vectors_are_the_named_ones():
     vectors = bench.pick_vectors(bench.AGREE_VECTORS)
-    assert [vector[0] for vector in vectors] == ["zero", "random1", "full_positive"]
-    assert not any(vectors[0][3])
+    assert [vector[0] for vector in vectors] == ["zero", "random1", "full_positive", "zero_h1", "full_positive_h1"]
+    assert not any(vectors[0][3]) and not any(vectors[3][3])
+    assert [vector[1] for vector in vectors] == [2, 2, 2, 0, 0]
+    assert vectors[4][3][0] == 15 and not any(vectors[4][3][1:])
     with pytest.raises(bench.BenchError):
         bench.pick_vectors([("column_vectors.csv", "no_such_vector")])
 

@@ -131,6 +131,26 @@ def unquantized(conversion, residue):
     return conversion.raw - conversion.final + 2 * (residue - VCM_V) / VR_V
 
 
+def references(vectors):
+    """Index of the zero-weighted conversion that each vector is read against, the latest at its height.
+
+    The offset depends on Cf, so a vector list that changes height gives each height its own
+    zero-weighted conversion, as the controller's calibration after a height change would."""
+    latest, picked = {}, []
+    for index, vector in enumerate(vectors):
+        if not any(vector.coefficients):
+            latest[vector.height] = index
+        if vector.height not in latest:
+            raise BenchError(f"vector {vector.name} has no zero-weighted conversion at its height before it")
+        picked.append(latest[vector.height])
+    return picked
+
+
+def rounded_result(raw, reference_raw):
+    """D after a calibration on the reference: (R - R_0)/8 rounded half up, saturated to 8 bits."""
+    return max(-128, min(127, math.floor((raw - reference_raw) / 8 + 0.5)))
+
+
 def mean_power_w(waves, begin, end):
     time = waves["time"]
     keep = (time >= begin) & (time <= end)
@@ -140,10 +160,30 @@ def mean_power_w(waves, begin, end):
     return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def results(vectors, conversions):
+    """D of each conversion against its reference. Where the reference is conversion 0, whose word
+    the harness writes, the controller's own result must agree."""
+    picked = references(vectors)
+    values = []
+    for index, (conversion, reference) in enumerate(zip(conversions, picked)):
+        value = rounded_result(conversion.raw, conversions[reference].raw)
+        if reference == 0 and value != conversion.result:
+            raise BenchError(f"conversion {index}: the controller gave {conversion.result}, "
+                             f"its raw word against conversion 0 gives {value}")
+        values.append(value)
+    return values, picked
+
+
+def unquantized_levels(conversions, waves, start):
+    """F of each conversion, with r_8 read at the end of the final decision phase."""
+    return [unquantized(conversion, at(waves, "r", phase_end(start, index, FINAL_PHASE)))
+            for index, conversion in enumerate(conversions)]
+
+
 def figures(vectors, conversions, waves):
     start = first_conversion_start(waves)
-    zero_residue = at(waves, "r", phase_end(start, 0, FINAL_PHASE))
-    zero_f = unquantized(conversions[0], zero_residue)
+    codes, picked = results(vectors, conversions)
+    levels = unquantized_levels(conversions, waves, start)
     report, met_inputs, met_residues = [], [], []
     settled = {"p": [], "u": [], "r": []}
     for index, (vector, conversion) in enumerate(zip(vectors, conversions)):
@@ -153,9 +193,8 @@ def figures(vectors, conversions, waves):
             moment = phase_end(start, index, 2 * slot + 1)
             differences.append(at(waves, "colr", moment) - at(waves, "cols", moment) if slot < rows else 0.0)
         target = ideal_lsb(vector, differences)
-        error = abs(conversion.result - target)
-        residue = at(waves, "r", phase_end(start, index, FINAL_PHASE))
-        free_error = (unquantized(conversion, residue) - zero_f) / 8 - target
+        error = abs(codes[index] - target)
+        free_error = (levels[index] - levels[picked[index]]) / 8 - target
         residues = []
         for first in CYCLE_START:
             residues.append(at(waves, "u", phase_end(start, index, first + 3)))
@@ -164,7 +203,7 @@ def figures(vectors, conversions, waves):
             settled["p"] += [at(waves, "p", phase_end(start, index, first)) for first in CYCLE_START[:4]]
             settled["u"] += residues[0::2]
             settled["r"] += residues[1::2]
-        report.append((vector.name, conversion.result, target, error, free_error))
+        report.append((vector.name, codes[index], target, error, free_error))
         if index > 0 and error <= ERROR_LIMIT_LSB:
             met_inputs += [differences[slot] for slot in range(rows) if vector.coefficients[slot]]
             met_residues += residues

@@ -37,10 +37,10 @@ HAAR_HEIGHT = 1
 HAAR_PEAK_LSB = 120.0
 HAAR_SEED = 20261
 CALIBRATION_CONVERSIONS = 16
-AGREE_HEIGHT = 2
+AGREE_HEIGHTS = (2, 0)
 
 # Height codes and noise that each bench's model needs from the block runs
-BLOCK_RUNS = {"ramp": (RAMP_HEIGHTS, False), "haar": ((HAAR_HEIGHT,), True), "agree": ((AGREE_HEIGHT,), False)}
+BLOCK_RUNS = {"ramp": (RAMP_HEIGHTS, False), "haar": ((HAAR_HEIGHT,), True), "agree": (AGREE_HEIGHTS, False)}
 OFFSET_CONVERSIONS = 64
 
 LINE = re.compile(r"(?<![A-Za-z_])conversion\s+(\d+)\s+(calibration|measure)\s+raw\s+(-?\d+)\s+final\s+(-?\d+)"
@@ -218,12 +218,17 @@ def read_image(path):
 
 # Agreement
 
-def model_errors(conversions, targets):
-    """Unquantized error (F - F_0)/8 - T/LSB of each conversion after the first, zero-weighted one."""
+def model_errors(conversions, targets, references=None):
+    """Unquantized error (F - F_0)/8 - T/LSB of each conversion after the first, zero-weighted one.
+
+    F_0 is the first conversion's, or that of the conversion whose index references gives."""
     if len(conversions) != len(targets) or len(conversions) < 2:
         raise BenchError("the agreement needs the zero-weighted conversion and at least one more")
-    zero = conversions[0].unquantized
-    return [(item.unquantized - zero) / 8 - target for item, target in zip(conversions[1:], targets[1:])]
+    references = references or [0] * len(conversions)
+    if len(references) != len(conversions):
+        raise BenchError("one reference is needed for each conversion")
+    return [(item.unquantized - conversions[reference].unquantized) / 8 - target
+            for item, target, reference in zip(conversions[1:], targets[1:], references[1:])]
 
 
 def agreement(model, transistor):
@@ -248,8 +253,11 @@ def pick_vectors(selection):
     return picked
 
 
+# The H = 1 pair reads the smallest Cf, where the accumulator's gain is most exposed.
 AGREE_VECTORS = (("column_vectors.csv", "zero"), ("column_random_vectors.csv", "random1"),
-                 ("column_full_vectors.csv", "full_positive"))
+                 ("column_full_vectors.csv", "full_positive"), ("column_heights_vectors.csv", "zero_h1"),
+                 ("column_heights_vectors.csv", "full_positive_h1"))
+AGREE_ROUNDED = "full_positive_h1"
 
 
 def transistor_column(folder, header, netlist, vectors):
@@ -285,12 +293,14 @@ wrdata column.dat {waves}
 
 
 def transistor_errors(conversions, waves, vectors):
-    """Delivered differences and the unquantized error of each vector, as the column bench takes them."""
+    """Delivered differences, and the rounded and unquantized errors of each vector, as the column
+    bench takes them: each vector against the zero-weighted conversion of its height."""
     start = column_post.first_conversion_start(waves)
-    zero_f = column_post.unquantized(conversions[0], column_post.at(
-        waves, "r", column_post.phase_end(start, 0, column_post.FINAL_PHASE)))
-    differences, errors = [], []
-    for index, (vector, conversion) in enumerate(zip(vectors, conversions)):
+    table = [column_post.Vector(*vector[:2], bool(vector[2]), *vector[3:]) for vector in vectors]
+    codes, picked = column_post.results(table, conversions)
+    levels = column_post.unquantized_levels(conversions, waves, start)
+    differences, rounded, errors = [], [], []
+    for index, vector in enumerate(vectors):
         rows = 2 ** vector[1]
         delivered = []
         for slot in range(8):
@@ -299,9 +309,9 @@ def transistor_errors(conversions, waves, vectors):
                              if slot < rows else 0.0)
         differences.append(delivered)
         target = ideal_lsb(vector, delivered)
-        residue = column_post.at(waves, "r", column_post.phase_end(start, index, column_post.FINAL_PHASE))
-        errors.append((column_post.unquantized(conversion, residue) - zero_f) / 8 - target)
-    return differences, errors
+        rounded.append(abs(codes[index] - target))
+        errors.append((levels[index] - levels[picked[index]]) / 8 - target)
+    return differences, rounded, errors, picked
 
 
 def ideal_lsb(vector, differences):
@@ -338,28 +348,42 @@ def bench_haar(folder, parameters):
     print(f"psnr_db = {psnr(codes, exact):.6g}")
 
 
-def bench_agree(folder, parameters, header, netlist):
-    vectors = pick_vectors(AGREE_VECTORS)
-    if any(vector[1] != AGREE_HEIGHT for vector in vectors):
-        raise BenchError(f"the agreement vectors must all be at height code {AGREE_HEIGHT}")
-    conversions, waves, cpu = transistor_column(folder / "column", header, netlist, vectors)
-    differences, transistor = transistor_errors(conversions, waves, vectors)
-    print(f"transistor conversions: {cpu:.1f} CPU-seconds")
-
-    # The controller calibrates after reset; the errors count from the zero-weighted vector after it.
-    jobs = ["noise 0 0", f"calibrate {AGREE_HEIGHT}"]
+def agree_jobs(vectors, differences):
+    """The model's list: noise off, and a calibration wherever the height changes, as the controller does."""
+    jobs, height = ["noise 0 0"], None
     for vector, delivered in zip(vectors, differences):
+        if vector[1] != height:
+            height = vector[1]
+            jobs.append(f"calibrate {height}")
         sign, magnitude = coefficients_word(vector[3])
         jobs.append(convert_line(vector[1], sign, magnitude, delivered, vector[2]))
-    model = model_errors(run_model(folder, "agree", jobs, parameters),
-                         [ideal_lsb(vector, delivered) for vector, delivered in zip(vectors, differences)])
-    names = [vector[0] for vector in vectors[1:]]
-    for name, model_error, transistor_error in zip(names, model, transistor[1:]):
+    return jobs
+
+
+def bench_agree(folder, parameters, header, netlist):
+    vectors = pick_vectors(AGREE_VECTORS)
+    if sorted({vector[1] for vector in vectors}) != sorted(AGREE_HEIGHTS):
+        raise BenchError(f"the agreement vectors must be at height codes {AGREE_HEIGHTS}, as the block runs")
+    conversions, waves, cpu = transistor_column(folder / "column", header, netlist, vectors)
+    differences, rounded, transistor, picked = transistor_errors(conversions, waves, vectors)
+    print(f"transistor conversions: {cpu:.1f} CPU-seconds")
+
+    model = model_errors(run_model(folder, "agree", agree_jobs(vectors, differences), parameters),
+                         [ideal_lsb(vector, delivered) for vector, delivered in zip(vectors, differences)], picked)
+    # The zero-weighted references read zero by construction, so they are left out.
+    signals = [index for index in range(1, len(vectors)) if picked[index] != index]
+    names = [vectors[index][0] for index in signals]
+    model = [model[index - 1] for index in signals]
+    for name, model_error, index in zip(names, model, signals):
         print(f"vector {name:16s} unquantized error: model {model_error:+.4f} LSB, transistors "
-              f"{transistor_error:+.4f} LSB, difference {model_error - transistor_error:+.4f} LSB")
-    delta, name = agreement(dict(zip(names, model)), dict(zip(names, transistor[1:])))
+              f"{transistor[index]:+.4f} LSB, difference {model_error - transistor[index]:+.4f} LSB; "
+              f"transistors rounded {rounded[index]:.4f} LSB")
+    delta, name = agreement(dict(zip(names, model)), {vectors[index][0]: transistor[index] for index in signals})
+    index = [vector[0] for vector in vectors].index(AGREE_ROUNDED)
     print(f"worst vector: {name}")
     print(f"delta_lsb = {delta:.6g}")
+    print(f"error_h1_unquantized_lsb = {abs(transistor[index]):.6g}")
+    print(f"error_h1_lsb = {rounded[index]:.6g}")
 
 
 def main(argv):
