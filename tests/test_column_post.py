@@ -189,3 +189,5 @@ def test_controller_disagreeing_with_its_raw_word_fails():
     vectors = [vector("zero", [0, 0, 0, 0], [0.4] * 4), vector("bright", [15, -15, 15, -15], [0.8, 0, 0, 0])]
     with pytest.raises(post.BenchError, match="controller gave"):
         post.results(vectors, conversions([0, 31], raws=[0, 240]))
+    # conversion 0 itself ran before the word was written, so its own result is not compared
+    assert post.results(vectors, conversions([4, 30], raws=[32, 272]))[0] == [0, 30]

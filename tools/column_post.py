@@ -162,12 +162,12 @@ def mean_power_w(waves, begin, end):
 
 def results(vectors, conversions):
     """D of each conversion against its reference. Where the reference is conversion 0, whose word
-    the harness writes, the controller's own result must agree."""
+    the harness writes at its end, the controller's own result of every later conversion must agree."""
     picked = references(vectors)
     values = []
     for index, (conversion, reference) in enumerate(zip(conversions, picked)):
         value = rounded_result(conversion.raw, conversions[reference].raw)
-        if reference == 0 and value != conversion.result:
+        if index > 0 and reference == 0 and value != conversion.result:
             raise BenchError(f"conversion {index}: the controller gave {conversion.result}, "
                              f"its raw word against conversion 0 gives {value}")
         values.append(value)
