@@ -66,8 +66,23 @@ module column_harness (
     logic signed [16:0] offset_in;
     logic signed [11:0] raw;
 
+    // Reset from time zero
+    // d_cosim hands over the reset line's first level without an edge, so the asynchronous
+    // reset would only act at the first clock edge, and the outputs would be unknown until
+    // then. We give the controller a falling edge at time zero and treat an unknown line as
+    // asserted.
+    logic power_on = 1'b0;
+    logic controller_rst_n;
+
+    assign controller_rst_n = !power_on && rst_n === 1'b1;
+
+    initial begin
+        power_on = 1'b1;
+        #1 power_on = 1'b0;
+    end
+
     column_controller controller (
-        .clk, .rst_n, .sign, .magnitude, .height, .force_mid, .cmp_high, .cmp_low,
+        .clk, .rst_n(controller_rst_n), .sign, .magnitude, .height, .force_mid, .cmp_high, .cmp_low,
         .phases, .row_slot, .row_enable, .result, .result_valid, .calibrating,
         .offset, .offset_load, .offset_in, .recalibrate(1'b0), .raw
     );
@@ -170,9 +185,11 @@ module column_harness (
     // the edge that latches them. The word is written again at every later
     // boundary, so that a change of height in a vector list starts no
     // calibration: the transistor benches stand in for it with conversion 0.
+    // A controller built with a start-up wait gives no result and keeps acc_fo low
+    // in the wait, so conversion 0 is still the first result and the first acc_fo.
     always @(negedge clk) begin
         offset_load <= 1'b0;
-        if (rst_n && result_valid) begin
+        if (controller_rst_n && result_valid) begin
             $display("conversion %0d raw %0d final %0d result %0d offset %0d",
                      conversion, raw, controller.final_decision, result, offset);
             offset_in   <= conversion == 0 ? 17'(raw) <<< 4 : offset;

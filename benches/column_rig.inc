@@ -29,7 +29,8 @@ IBSINK VPIX VBSINK 20u
 XKB VBSINK VBSINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 5.2 MHz clock and reset through 1 kOhm
-* Reset is held for 2.45 us while the bias settles, and conversion 0 starts at the next rising edge (2.5 us).
+* Reset is released at 2.45 us, and conversion 0 starts at the next rising edge (2.5 us), from which
+* the bench pixel's exposures are timed.
 VCLK clock_source 0 PULSE(0 {vdd} 192.3077n 1n 1n 95.1538n 192.3077n)
 RCLK clock_source clock_line 1k
 CCLK clock_line 0 50f
@@ -47,8 +48,31 @@ Aharness [clk rst_n decision_high decision_low]
 .model harness d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/column_harness.vvp"]
 
+* reset state at the operating point
+* ngspice solves the operating point before d_cosim has run, with every controller output low. That
+* leaves the amplifiers at the rail, and the bias then needs about 6 us to recover from their swing
+* into unity feedback. The controls that are high under reset are ORed with the reset line, so the
+* operating point is the reset state that the controller's asynchronous reset sets on the chip. The
+* gates have 1 ps delays so that these lines keep their timing against the others.
+Areset_active rst_n reset_active logic_not
+.model logic_not d_inverter rise_delay=1e-12 fall_delay=1e-12
+Ahold_acc_z [acc_z reset_active] acc_z_held logic_or
+Ahold_acc_fb [acc_fb reset_active] acc_fb_held logic_or
+Ahold_acc_n [acc_n reset_active] acc_n_held logic_or
+Ahold_acc_t [acc_t reset_active] acc_t_held logic_or
+Ahold_acc_fz [acc_fz reset_active] acc_fz_held logic_or
+Ahold_a_z [a_z reset_active] a_z_held logic_or
+Ahold_a_fb [a_fb reset_active] a_fb_held logic_or
+Ahold_a_b [a_b reset_active] a_b_held logic_or
+Ahold_a_cz [a_cz reset_active] a_cz_held logic_or
+Ahold_b_z [b_z reset_active] b_z_held logic_or
+Ahold_b_fb [b_fb reset_active] b_fb_held logic_or
+Ahold_b_b [b_b reset_active] b_b_held logic_or
+Ahold_b_cz [b_cz reset_active] b_cz_held logic_or
+.model logic_or d_or rise_delay=1e-12 fall_delay=1e-12
+
 * controls to the column's drivers and rows to the pixels, through 1 kOhm
-Abridge_out [acc_r acc_s acc_z acc_fb acc_n acc_t acc_fo acc_fz acc_h1 acc_h2 acc_h3 a_i1 a_i3 a_z a_p a_n a_o a_fb a_b a_co a_cz b_i1 b_i3 b_z b_p b_n b_o b_fb b_b b_co b_cz cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu cmp_rr cmp_lat]
+Abridge_out [acc_r acc_s acc_z_held acc_fb_held acc_n_held acc_t_held acc_fo acc_fz_held acc_h1 acc_h2 acc_h3 a_i1 a_i3 a_z_held a_p a_n a_o a_fb_held a_b_held a_co a_cz_held b_i1 b_i3 b_z_held b_p b_n b_o b_fb_held b_b_held b_co b_cz_held cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu cmp_rr cmp_lat]
 + [acc_r_v acc_s_v acc_z_v acc_fb_v acc_n_v acc_t_v acc_fo_v acc_fz_v acc_h1_v acc_h2_v acc_h3_v a_i1_v a_i3_v a_z_v a_p_v a_n_v a_o_v a_fb_v a_b_v a_co_v a_cz_v b_i1_v b_i3_v b_z_v b_p_v b_n_v b_o_v b_fb_v b_b_v b_co_v b_cz_v cmp_en_v cmp_az_v cmp_ct_v cmp_pr_v cmp_zr_v cmp_uu_v cmp_rr_v cmp_lat_v] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Racc_r acc_r_v acc_r_in 1k

@@ -33,6 +33,7 @@ echo "vbn_forced_v = $&vbn_forced"
 echo "vnr_forced_v = $&vnr_forced"
 set vnr_forced = $&vnr_forced
 set worst = 1
+set settle_worst = 0
 
 * supply ramps; vectors do not outlive their plot, so values are carried in variables
 foreach ramp 1e-6 1e-3
@@ -45,6 +46,16 @@ foreach ramp 1e-6 1e-3
   tran 20n $tend 0 100n
   meas tran vnr_end avg v(xb.nr) from=$tstart to=$tend
   meas tran vdd_end avg v(vdda) from=$tstart to=$tend
+  * time after the ramp from which the unity-feedback level stays within 0.1 mV of its end value
+  meas tran level_end avg v(o1) from=$tstart to=$tend
+  let level_error = abs(v(o1) - level_end)
+  meas tran level_last when level_error=1e-4 cross=last
+  let settle = level_last - $ramp
+  let previous_settle = $settle_worst
+  echo "ramp $ramp s: unity-feedback level $&level_end V, within 0.1 mV from $&settle s after the ramp"
+  if settle > previous_settle
+    set settle_worst = $&settle
+  end
   let ratio = vnr_end/$vnr_forced
   let previous = $worst
   echo "ramp $ramp s: supply $&vdd_end V, ratio $&ratio"
@@ -58,5 +69,7 @@ foreach ramp 1e-6 1e-3
   end
 end
 echo "ibias_ratio = $worst"
+let level_settle_us = 1e6*$settle_worst
+echo "level_settle_us = $&level_settle_us"
 .endc
 .end

@@ -7,8 +7,12 @@
 // the edge after its latch phase, where it steers that phase's reference switch
 // and is added into the raw word R. After reset, on a change of the latched
 // height and on request, sixteen zero-weighted conversions are summed into the
-// offset word, which is then taken off R before rounding.
-module column_controller (
+// offset word, which is then taken off R before rounding. STARTUP_WAIT idle
+// conversion periods can be placed between reset release and the start-up
+// calibration, and requests that arrive in them are served by that calibration.
+module column_controller #(
+    parameter int STARTUP_WAIT = 0
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic [7:0]         sign,
@@ -92,10 +96,35 @@ module column_controller (
             phase <= next_phase;
     end
 
+    // Start-up wait
+    // waiting marks a period in which the column is held idle as under reset.
+    localparam int WAIT_BITS = $clog2(STARTUP_WAIT + 2);
+
+    logic [WAIT_BITS-1:0] wait_left;
+    logic                 waiting;
+    logic                 next_waiting;
+
+    assign next_waiting = (next_phase == 0) ? wait_left != 0 : waiting;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wait_left <= WAIT_BITS'(STARTUP_WAIT);
+            waiting   <= 1'b1;
+        end else if (next_phase == 0) begin
+            waiting <= wait_left != 0;
+            if (wait_left != 0)
+                wait_left <= wait_left - 1'b1;
+        end
+    end
+
     // Calibration decision at the end of phase 99
     // A word written through offset_load at this boundary wins over a height change
     // or a pending request, so a system that keeps one word per height can switch
-    // heights without sixteen calibration conversions.
+    // heights without sixteen calibration conversions. Nothing starts in the start-up
+    // wait, and no write is taken there because no result is strobed. The request left
+    // from reset stays pending through the wait, so the start-up calibration serves every
+    // request and height change that came in meanwhile, and the first height latched
+    // after reset is not a change.
     logic [1:0] held_height;
     logic [3:0] calibration_count;
     logic       calibration_requested;
@@ -105,7 +134,7 @@ module column_controller (
     logic       next_calibrating;
 
     assign offset_write      = next_phase == 0 && offset_load && result_valid;
-    assign calibration_start = calibration_requested || recalibrate || height != held_height;
+    assign calibration_start = !next_waiting && (calibration_requested || recalibrate || height != held_height);
     assign calibration_last  = calibrating && calibration_count == 4'(CALIBRATION_RUNS - 1);
     assign next_calibrating  = !offset_write && (calibration_start || (calibrating && !calibration_last));
 
@@ -341,10 +370,10 @@ module column_controller (
             row_slot      <= '0;
             row_enable    <= 1'b0;
         end else begin
-            controls      <= next_controls;
-            comparing_now <= comparing;
-            row_slot      <= slot_active ? slot : 3'd0;
-            row_enable    <= slot_active;
+            controls      <= next_waiting ? IDLE_CONTROLS : next_controls;
+            comparing_now <= comparing && !next_waiting;
+            row_slot      <= slot_active && !next_waiting ? slot : 3'd0;
+            row_enable    <= slot_active && !next_waiting;
         end
     end
 
@@ -423,8 +452,8 @@ module column_controller (
             raw          <= '0;
             result_valid <= 1'b0;
         end else begin
-            result_valid <= next_phase == RESULT_PHASE;
-            if (next_phase == RESULT_PHASE) begin
+            result_valid <= next_phase == RESULT_PHASE && !next_waiting;
+            if (next_phase == RESULT_PHASE && !next_waiting) begin
                 result <= saturated;
                 raw    <= raw_sum;
             end
@@ -445,10 +474,10 @@ module column_controller (
             calibration_count     <= '0;
             calibration_sum       <= '0;
         end else begin
-            if (next_phase == RESULT_PHASE && calibrating)
+            if (next_phase == RESULT_PHASE && calibrating && !waiting)
                 calibration_sum <= calibration_sum + 17'(raw_sum);
 
-            if (next_phase == 0) begin
+            if (next_phase == 0 && !next_waiting) begin
                 if (offset_write)
                     offset <= offset_in;
                 else if (calibration_last)

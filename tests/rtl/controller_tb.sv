@@ -4,7 +4,9 @@
 // The model carries a different offset at each height code, so a conversion that
 // uses a word calibrated at another height reads several LSB off. Every test runs
 // in one sequence, and the figures are printed at the end.
-module controller_tb;
+module controller_tb #(
+    parameter int STARTUP_WAIT = 0
+);
 
     localparam real PERIOD    = 192.0;
     localparam real VR        = 0.4;
@@ -37,7 +39,7 @@ module controller_tb;
     logic               recalibrate = 1'b0;
     logic signed [11:0] raw;
 
-    column_controller dut (.*);
+    column_controller #(.STARTUP_WAIT(STARTUP_WAIT)) dut (.*);
 
     column_model #(.PARAMETER_FILE("tests/cases/controller_model.txt")) column (
         .phases, .row_slot, .row_enable, .cmp_high, .cmp_low
@@ -215,6 +217,105 @@ module controller_tb;
         repeat (count) @(negedge clk);
     endtask
 
+    // Start-up sequence
+    // From reset release, STARTUP_WAIT periods hold the column as under reset with no result,
+    // then the start-up calibration runs. calibrating must stay high until it ends, and the
+    // first result must come in phase 99 of the first period after the wait.
+    logic [38:0] reset_phases;
+
+    task automatic reset_and_release(input int h);
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        reset_phases = phases;
+        random_vector();
+        set_inputs(h);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic check_startup(input string what, input int expected_runs, input int written_word = -1);
+        int edges;
+        int first_result;
+        int runs;
+        int raws [64];
+        int sum;
+        bit idle;
+        bit held;
+        bit after_result;
+
+        edges        = 0;
+        first_result = -1;
+        runs         = 0;
+        idle         = 1'b1;
+        held         = 1'b0;
+        after_result = 1'b0;
+        // calibrating may fall only at the boundary right after a calibration result.
+        while (edges < PHASES * (STARTUP_WAIT + expected_runs + 4)) begin
+            @(negedge clk);
+            edges++;
+            if (edges <= PHASES * STARTUP_WAIT)
+                idle &= phases == reset_phases && !row_enable && !result_valid;
+            if (!calibrating) begin
+                held = after_result;
+                break;
+            end
+            after_result = result_valid;
+            if (result_valid) begin
+                if (first_result < 0)
+                    first_result = edges;
+                raws[runs % 64] = raw;
+                runs++;
+            end
+        end
+        do @(negedge clk); while (!result_valid);
+        last_result      = result;
+        last_raw         = raw;
+        last_offset      = offset;
+        last_calibrating = calibrating;
+
+        check(first_result == PHASES * (STARTUP_WAIT + 1),
+              $sformatf("%s: first result %0d clock periods after reset release, %0d expected",
+                        what, first_result, PHASES * (STARTUP_WAIT + 1)));
+        check(idle, $sformatf("%s: the column was not held idle through the wait", what));
+        check(held, $sformatf("%s: calibrating fell before the start-up calibration ended", what));
+        check(runs == expected_runs,
+              $sformatf("%s: calibrating high for %0d conversions, %0d expected", what, runs, expected_runs));
+        check(!last_calibrating, $sformatf("%s: still calibrating", what));
+
+        sum = 0;
+        for (int run = runs - RUNS; run < runs; run++)
+            if (run >= 0)
+                sum += raws[run % 64];
+        if (written_word >= 0)
+            check(last_offset == 17'(written_word),
+                  $sformatf("%s: offset word %0d, %0d was written", what, last_offset, written_word));
+        else
+            check(last_offset == 17'(sum),
+                  $sformatf("%s: offset word %0d, the last %0d calibration conversions summed %0d",
+                            what, last_offset, RUNS, sum));
+    endtask
+
+    // Requests after reset release: in the wait, or halfway through start-up conversion 2 when
+    // there is no wait. Each is held until just after the boundary that ends the wait (or
+    // conversion 2), so that a controller that drops it or takes it there is caught.
+    localparam int REQUEST_EDGE  = STARTUP_WAIT > 0 ? PHASES / 2 : 2 * PHASES + PHASES / 2;
+    localparam int BOUNDARY_EDGE = STARTUP_WAIT > 0 ? PHASES * STARTUP_WAIT : 3 * PHASES;
+    localparam int WRITTEN_WORD  = 999;
+
+    typedef enum {RECALIBRATE, HEIGHT_CHANGE, OFFSET_WRITE} request_kind;
+
+    task automatic request_after_release(input request_kind kind, input int new_height);
+        repeat (REQUEST_EDGE) @(negedge clk);
+        case (kind)
+            RECALIBRATE:   recalibrate = 1'b1;
+            HEIGHT_CHANGE: height = 2'(new_height);
+            OFFSET_WRITE:  write_offset(WRITTEN_WORD);
+        endcase
+        repeat (BOUNDARY_EDGE + 1 - REQUEST_EDGE) @(negedge clk);
+        recalibrate = 1'b0;
+        offset_load = 1'b0;
+    endtask
+
     int calibrated_word;
     int zero_raw;
 
@@ -231,16 +332,14 @@ module controller_tb;
         check(calibrating, "calibrating low under reset");
         check(offset == 0 && result_valid == 0, "offset word or strobe not cleared under reset");
 
-        // Start-up calibration, with weighted inputs that it must ignore
+        // Start-up calibration, with weighted inputs that it must ignore. The height latched first
+        // differs from the one under reset and is not a change.
         test_name = "start-up calibration";
+        reset_phases = phases;
         random_vector();
         set_inputs(2);
         rst_n = 1'b1;
-        do @(negedge clk); while (!result_valid);
-        last_raw = raw;
-        last_calibrating = calibrating;
-        check(last_calibrating, "first conversion after reset not calibrating");
-        check_calibration("start-up", 2, 1'b1, raw);
+        check_startup("start-up", RUNS);
         zero_vector();
         convert(2);
         check_conversion("zero-weighted at h = 2 after start-up", 2);
@@ -430,13 +529,11 @@ module controller_tb;
               "strobes, row or result not cleared by reset");
         check(offset == 0 && calibrating, "offset word or calibrating not reset");
         repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        reset_phases = phases;
         random_vector();
         set_inputs(2);
-        do @(negedge clk); while (!result_valid);
-        last_raw = raw;
-        check(calibrating, "first conversion after the reset not calibrating");
-        check_calibration("after reset", 2, 1'b1, raw);
+        rst_n = 1'b1;
+        check_startup("after reset", RUNS);
         zero_vector();
         convert(2);
         check_conversion("zero-weighted after reset", 2);
@@ -444,6 +541,46 @@ module controller_tb;
         random_vector();
         convert(2);
         check_conversion("random after reset", 2);
+
+        // Requests after reset release are served by the start-up calibration. With no wait they
+        // arrive in it: a request or a height change starts it again, and a write ends it.
+        test_name = "recalibrate after reset release";
+        reset_and_release(2);
+        fork
+            check_startup("request", STARTUP_WAIT > 0 ? RUNS : 3 + RUNS);
+            request_after_release(RECALIBRATE, 0);
+        join
+        zero_vector();
+        convert(2);
+        check_conversion("zero-weighted after the start-up request", 2);
+        check(last_result == 0, $sformatf("zero-weighted result %0d after the start-up request", last_result));
+
+        test_name = "height change after reset release";
+        reset_and_release(2);
+        fork
+            check_startup("height change", STARTUP_WAIT > 0 ? RUNS : 3 + RUNS);
+            request_after_release(HEIGHT_CHANGE, 0);
+        join
+        zero_vector();
+        convert(0);
+        check_conversion("zero-weighted at the new height", 0);
+        check(last_result == 0, $sformatf("zero-weighted result %0d at the new height", last_result));
+
+        test_name = "offset write after reset release";
+        reset_and_release(2);
+        fork
+            if (STARTUP_WAIT > 0)
+                check_startup("write", RUNS);
+            else
+                check_startup("write", 3, WRITTEN_WORD);
+            request_after_release(OFFSET_WRITE, 0);
+        join
+        if (STARTUP_WAIT > 0) begin
+            zero_vector();
+            convert(2);
+            check_conversion("zero-weighted after a write in the wait", 2);
+            check(last_result == 0, $sformatf("zero-weighted result %0d after a write in the wait", last_result));
+        end
 
         look_for_unknowns();
         test_name = "unknown outputs";
@@ -457,7 +594,7 @@ module controller_tb;
 
     // A hung sequence counts as a failure.
     initial begin
-        #(PERIOD * PHASES * 600);
+        #(PERIOD * PHASES * (700 + 4 * STARTUP_WAIT));
         $display("FAIL [%s] watchdog expired", test_name);
         $display("unknown_outputs = %0d", $countones(unknown_seen));
         $display("failures = %0d", failures + 1);
