@@ -69,17 +69,14 @@ module column_harness (
     // Reset from time zero
     // d_cosim hands over the reset line's first level without an edge, so the asynchronous
     // reset would only act at the first clock edge, and the outputs would be unknown until
-    // then. We give the controller a falling edge at time zero and treat an unknown line as
-    // asserted.
-    logic power_on = 1'b0;
+    // then. The controller's reset pin is held high until every process has started and then
+    // follows the line, with an unknown line taken as asserted, so it falls at time zero.
+    logic starting = 1'b1;
     logic controller_rst_n;
 
-    assign controller_rst_n = !power_on && rst_n === 1'b1;
+    assign controller_rst_n = starting || rst_n === 1'b1;
 
-    initial begin
-        power_on = 1'b1;
-        #1 power_on = 1'b0;
-    end
+    initial #0 starting = 1'b0;
 
     column_controller controller (
         .clk, .rst_n(controller_rst_n), .sign, .magnitude, .height, .force_mid, .cmp_high, .cmp_low,
