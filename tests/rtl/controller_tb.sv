@@ -242,6 +242,7 @@ module controller_tb #(
         bit idle;
         bit held;
         bit after_result;
+        bit steady;
 
         edges        = 0;
         first_result = -1;
@@ -282,10 +283,15 @@ module controller_tb #(
               $sformatf("%s: calibrating high for %0d conversions, %0d expected", what, runs, expected_runs));
         check(!last_calibrating, $sformatf("%s: still calibrating", what));
 
-        sum = 0;
+        // The weighted inputs must not reach the calibration conversions.
+        sum    = 0;
+        steady = 1'b1;
         for (int run = runs - RUNS; run < runs; run++)
-            if (run >= 0)
+            if (run >= 0) begin
                 sum += raws[run % 64];
+                steady &= raws[run % 64] == raws[(runs - 1) % 64];
+            end
+        check(steady, $sformatf("%s: calibration conversions did not read one zero-weighted raw word", what));
         if (written_word >= 0)
             check(last_offset == 17'(written_word),
                   $sformatf("%s: offset word %0d, %0d was written", what, last_offset, written_word));
