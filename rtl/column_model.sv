@@ -3,9 +3,9 @@
 // Real-number model of the column's analog part, driven by the controller's switch controls.
 // At the start of each phase we read the control word, apply the charge equation of the
 // configuration it sets up (accumulator, adder A, adder B) and let the comparators decide at
-// the latch strobe. Every stage is its ideal equation plus named error terms taken from the
-// block runs: Cs/Cf gain error and zero-input offset per height code, each adder's gain error
-// and offset, the two trip points, the amplifiers' output limits and a seeded residue noise.
+// the latch strobe. Every stage is its ideal equation plus named error terms from the block
+// runs. Each adder has its own gains of Vin1 - Vin2 and of Vin3, an offset for each reference
+// that its decision chooses, and a curvature in its output level.
 module column_model #(parameter string PARAMETER_FILE = "") (
     input  logic [38:0] phases,
     input  logic [2:0]  row_slot,
@@ -62,21 +62,31 @@ module column_model #(parameter string PARAMETER_FILE = "") (
     localparam int PH3  = 3;
     localparam int PH4  = 4;
 
-    localparam int PARAMETER_COUNT = 17;
+    localparam int ADDER_A = 0;
+    localparam int ADDER_B = 1;
+    localparam int ADDER_TERMS = 6;
+    localparam int FIRST_ADDER_TERM = 8;
+    localparam int FIRST_COMPARATOR_TERM = FIRST_ADDER_TERM + 2 * ADDER_TERMS;
+    localparam int PARAMETER_COUNT = FIRST_COMPARATOR_TERM + 5;
 
     string parameter_names [PARAMETER_COUNT] = '{
         "gain_error_h0", "gain_error_h1", "gain_error_h2", "gain_error_h3",
         "offset_h0", "offset_h1", "offset_h2", "offset_h3",
-        "adder_a_gain_error", "adder_a_offset_v", "adder_b_gain_error", "adder_b_offset_v",
+        "adder_a_gain_error_12", "adder_a_gain_error_3", "adder_a_offset_v",
+        "adder_a_reference_p_v", "adder_a_reference_n_v", "adder_a_curvature_per_v",
+        "adder_b_gain_error_12", "adder_b_gain_error_3", "adder_b_offset_v",
+        "adder_b_reference_p_v", "adder_b_reference_n_v", "adder_b_curvature_per_v",
         "trip_high_v", "trip_low_v", "output_low_v", "output_high_v", "noise_rms_v"};
 
     // Parameters, ideal until a file is loaded
     real gain_error [4];
     real offset_v [4];
-    real adder_a_gain_error;
-    real adder_a_offset_v;
-    real adder_b_gain_error;
-    real adder_b_offset_v;
+    real adder_gain_error_12 [2];
+    real adder_gain_error_3 [2];
+    real adder_offset_v [2];
+    real adder_reference_p_v [2];
+    real adder_reference_n_v [2];
+    real adder_curvature_per_v [2];
     real trip_high_v;
     real trip_low_v;
     real output_low_v;
@@ -90,6 +100,7 @@ module column_model #(parameter string PARAMETER_FILE = "") (
     real p_node;
     real a_input1, a_input2, a_input3, u_node;
     real b_input1, b_input2, b_input3, r_node;
+    int  a_reference, b_reference;
     int  a_phase, b_phase;
 
     // Noise
@@ -103,10 +114,14 @@ module column_model #(parameter string PARAMETER_FILE = "") (
             gain_error[height] = 0.0;
             offset_v[height]   = 0.0;
         end
-        adder_a_gain_error = 0.0;
-        adder_a_offset_v   = 0.0;
-        adder_b_gain_error = 0.0;
-        adder_b_offset_v   = 0.0;
+        for (int adder = ADDER_A; adder <= ADDER_B; adder++) begin
+            adder_gain_error_12[adder]   = 0.0;
+            adder_gain_error_3[adder]    = 0.0;
+            adder_offset_v[adder]        = 0.0;
+            adder_reference_p_v[adder]   = 0.0;
+            adder_reference_n_v[adder]   = 0.0;
+            adder_curvature_per_v[adder] = 0.0;
+        end
         trip_high_v        = VR / 4;
         trip_low_v         = -VR / 4;
         output_low_v       = 0.0;
@@ -125,6 +140,8 @@ module column_model #(parameter string PARAMETER_FILE = "") (
         b_input2     = VCM;
         b_input3     = VCM;
         r_node       = VCM;
+        a_reference  = 0;
+        b_reference  = 0;
         a_phase      = IDLE;
         b_phase      = IDLE;
         noise_enable = 1'b0;
@@ -163,23 +180,32 @@ module column_model #(parameter string PARAMETER_FILE = "") (
     endfunction
 
     task automatic store_parameter(input int index, input real value);
-        if (index < 4)
+        int adder;
+        if (index < 4) begin
             gain_error[index] = value;
-        else if (index < 8)
+        end else if (index < FIRST_ADDER_TERM) begin
             offset_v[index - 4] = value;
-        else
-            case (index)
-                8:  adder_a_gain_error = value;
-                9:  adder_a_offset_v   = value;
-                10: adder_b_gain_error = value;
-                11: adder_b_offset_v   = value;
-                12: trip_high_v        = value;
-                13: trip_low_v         = value;
-                14: output_low_v       = value;
-                15: output_high_v      = value;
-                16: noise_rms_v        = value;
+        end else if (index < FIRST_COMPARATOR_TERM) begin
+            adder = (index - FIRST_ADDER_TERM) / ADDER_TERMS;
+            case ((index - FIRST_ADDER_TERM) % ADDER_TERMS)
+                0: adder_gain_error_12[adder]   = value;
+                1: adder_gain_error_3[adder]    = value;
+                2: adder_offset_v[adder]        = value;
+                3: adder_reference_p_v[adder]   = value;
+                4: adder_reference_n_v[adder]   = value;
+                5: adder_curvature_per_v[adder] = value;
                 default: ;
             endcase
+        end else begin
+            case (index - FIRST_COMPARATOR_TERM)
+                0: trip_high_v   = value;
+                1: trip_low_v    = value;
+                2: output_low_v  = value;
+                3: output_high_v = value;
+                4: noise_rms_v   = value;
+                default: ;
+            endcase
+        end
     endtask
 
     task automatic load_parameters(input string path);
@@ -286,12 +312,12 @@ module column_model #(parameter string PARAMETER_FILE = "") (
         return VCM;
     endfunction
 
-    function automatic real reference_level(input logic positive, input logic zero, input logic negative);
+    function automatic int reference_choice(input logic positive, input logic negative);
         if (positive)
-            return VCM + VR;
+            return 1;
         if (negative)
-            return VCM - VR;
-        return VCM;
+            return -1;
+        return 0;
     endfunction
 
     function automatic int adder_phase(input logic output_on, input logic feedback, input logic bottom,
@@ -307,12 +333,20 @@ module column_model #(parameter string PARAMETER_FILE = "") (
         return IDLE;
     endfunction
 
-    // Vin1 - Vin2 + Vin3 with the adder's gain error about VCM and its offset
-    function automatic real adder_output(input real input1, input real input2, input real input3,
-                                         input real adder_gain_error, input real adder_offset);
-        real ideal;
-        ideal = input1 - input2 + input3;
-        return VCM + (1.0 + adder_gain_error) * (ideal - VCM) + adder_offset + noise_sample();
+    // Vin1 - Vin2 + Vin3 with the adder's own terms
+    function automatic real adder_output(input int adder, input real input1, input real input2, input real input3,
+                                         input int reference);
+        real level;
+        real output_level;
+        level = input1 - input2 + input3 - VCM;
+        output_level = VCM + (1.0 + adder_gain_error_12[adder]) * (input1 - input2)
+                       + (1.0 + adder_gain_error_3[adder]) * (input3 - VCM)
+                       + adder_offset_v[adder] + adder_curvature_per_v[adder] * level * level;
+        if (reference > 0)
+            output_level = output_level + adder_reference_p_v[adder];
+        else if (reference < 0)
+            output_level = output_level + adder_reference_n_v[adder];
+        return output_level + noise_sample();
     endfunction
 
     // Phase start
@@ -347,13 +381,13 @@ module column_model #(parameter string PARAMETER_FILE = "") (
         next_a = adder_phase(phases[A_O], phases[A_FB], phases[A_B], phases[A_CO]);
         next_b = adder_phase(phases[B_O], phases[B_FB], phases[B_B], phases[B_CO]);
         if (next_a == PH4 && a_phase != PH4)
-            u_node = limited(adder_output(a_input1, a_input2, a_input3, adder_a_gain_error, adder_a_offset_v));
+            u_node = limited(adder_output(ADDER_A, a_input1, a_input2, a_input3, a_reference));
         else if (next_a == PH2)
             u_node = limited(VCM + (a_input1 - a_input2) / 2);
         else if (next_a != PH4)
             u_node = VCM;
         if (next_b == PH4 && b_phase != PH4)
-            r_node = limited(adder_output(b_input1, b_input2, b_input3, adder_b_gain_error, adder_b_offset_v));
+            r_node = limited(adder_output(ADDER_B, b_input1, b_input2, b_input3, b_reference));
         else if (next_b == PH2)
             r_node = limited(VCM + (b_input1 - b_input2) / 2);
         else if (next_b != PH4)
@@ -364,13 +398,19 @@ module column_model #(parameter string PARAMETER_FILE = "") (
         // Adder inputs
         case (a_phase)
             PH1: a_input1 = phases[A_I1] ? p_node : VCM;
-            PH2: a_input2 = reference_level(phases[A_P], phases[A_Z], phases[A_N]);
+            PH2: begin
+                a_reference = reference_choice(phases[A_P], phases[A_N]);
+                a_input2    = VCM + a_reference * VR;
+            end
             PH3: a_input3 = phases[A_I3] ? r_node : VCM;
             default: ;
         endcase
         case (b_phase)
             PH1: b_input1 = phases[B_I1] ? u_node : VCM;
-            PH2: b_input2 = reference_level(phases[B_P], phases[B_Z], phases[B_N]);
+            PH2: begin
+                b_reference = reference_choice(phases[B_P], phases[B_N]);
+                b_input2    = VCM + b_reference * VR;
+            end
             PH3: b_input3 = phases[B_I3] ? u_node : VCM;
             default: ;
         endcase

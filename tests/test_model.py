@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import model_bench as bench  # noqa: E402
 import model_parameters as parameters  # noqa: E402
-import offset_post  # noqa: E402
 
 LSB = 0.8 / 256
 
@@ -31,30 +30,100 @@ def test_accumulator_needs_a_step():
         parameters.accumulator_terms(0.85, 0.85, 0.0, 0.85)
 
 
-ADDER_LOG = """
-set 5: out 0.851 V, expected 0.850 V, error 1.0 mV, settled after 80 ns
-set 6: out 1.2498 V, expected 1.250 V, error -0.2 mV, settled after 90 ns
-set 7: out 0.4522 V, expected 0.450 V, error 2.2 mV, settled after 95 ns
-set 8: out 1.10025 V, expected 1.100 V, error 0.25 mV, settled after 90 ns
-set 9: out 0.75130 V, expected 0.750 V, error 1.3 mV, settled after 90 ns
-set 10: out 0.95070 V, expected 0.950 V, error 0.7 mV, settled after 90 ns
-"""
+# Adder fit
+
+VCM = parameters.VCM_V
+REFERENCES = {0: 0.85, 1: 1.25, -1: 0.45}
+TERMS_A = dict(gain_error_12=-0.004, gain_error_3=-0.0025, offset_v=-0.0021, reference_p_v=0.0008,
+               reference_n_v=-0.0005, curvature_per_v=0.02)
+TERMS_B = dict(gain_error_12=-0.006, gain_error_3=-0.006, offset_v=0.0013, reference_p_v=-0.0011,
+               reference_n_v=0.0009, curvature_per_v=-0.03)
 
 
-def test_adder_fit_recovers_offset_and_gain_error():
-    # out - expected = 1 mV - 0.003 (expected - VCM)
-    gain_error, offset = parameters.adder_terms(parameters.adder_sets(ADDER_LOG))
-    assert gain_error == pytest.approx(-0.003, abs=1e-9)
-    assert offset == pytest.approx(0.001, abs=1e-9)
+def adder_out(input1, reference, input3, terms):
+    level = input1 - reference + input3 - VCM
+    decision = round((reference - VCM) / 0.4)
+    return (VCM + (1 + terms["gain_error_12"]) * (input1 - reference) + (1 + terms["gain_error_3"]) * (input3 - VCM)
+            + terms["offset_v"] + terms["curvature_per_v"] * level ** 2
+            + {0: 0.0, 1: terms["reference_p_v"], -1: terms["reference_n_v"]}[decision])
 
 
-def test_adder_fit_needs_sets_and_spread():
+def adder_log(terms_a, terms_b):
+    """Deck lines of three references crossed with three levels, two splits each, as the model's deck prints them."""
+    lines, number = [], 5
+    for level in (0.55, 0.85, 1.15):
+        for decision, reference in REFERENCES.items():
+            for split in (0.1, 0.3):
+                input1 = reference + split * (1 if decision <= 0 else -1) - 0.05 * decision
+                input3 = level - (input1 - reference)
+                shared = (level + reference) / 2 if split < 0.2 else (VCM + 4 / 3 * (level - VCM) + reference) / 2
+                for adder, terms, (first, third) in (("a", terms_a, (input1, input3)), ("b", terms_b, (shared, shared))):
+                    lines.append(f"adder {adder} set {number}: in1 {first:.9f} V, reference {reference} V, "
+                                 f"in3 {third:.9f} V, out {adder_out(first, reference, third, terms):.9f} V")
+                number += 1
+    return "\n".join(lines) + "\n"
+
+
+def test_adder_fit_recovers_every_term_of_each_adder():
+    for terms_a, terms_b in ((TERMS_A, TERMS_B), (TERMS_B | dict(gain_error_12=0.003, gain_error_3=-0.001), TERMS_A |
+                                                 dict(gain_error_12=-0.0025, gain_error_3=-0.0025))):
+        sets = parameters.adder_sets(adder_log(terms_a, terms_b))
+        assert len(sets["a"]) == len(sets["b"]) == 18
+        fitted, residual = parameters.adder_terms(sets["a"])
+        assert fitted == pytest.approx(terms_a, abs=1e-8)
+        assert residual < 1e-8
+        fitted, residual = parameters.adder_terms(sets["b"], same_input=True)
+        assert fitted == pytest.approx(terms_b, abs=1e-8)
+
+
+def test_adder_fit_keeps_the_two_gains_apart():
+    # A gain of Vin1 - Vin2 alone is no gain of Vin3, and the other way round
+    only_12 = dict.fromkeys(TERMS_A, 0.0) | dict(gain_error_12=0.01)
+    fitted, _ = parameters.adder_terms(parameters.adder_sets(adder_log(only_12, TERMS_B))["a"])
+    assert fitted["gain_error_12"] == pytest.approx(0.01, abs=1e-8)
+    assert fitted["gain_error_3"] == pytest.approx(0.0, abs=1e-8)
+    assert fitted["reference_p_v"] == pytest.approx(0.0, abs=1e-8)
+
+
+def test_adder_fit_refuses_sets_that_tie_reference_to_level():
+    # VREFN only at high outputs, VREFP only at low ones: a reference term and the gain are one
+    lines = []
+    for number, (input1, reference, input3) in enumerate(
+            [(1.05, 0.45, 0.65), (0.75, 0.45, 0.65), (0.85, 1.25, 0.85), (0.95, 1.25, 1.05), (0.85, 0.85, 0.85),
+             (1.05, 0.85, 0.9), (1.0, 0.45, 0.6), (0.9, 1.25, 0.9)]):
+        lines.append(f"adder a set {number}: in1 {input1} V, reference {reference} V, in3 {input3} V, "
+                     f"out {input1 - reference + input3} V")
+        lines.append(f"adder b set {number}: in1 {input1} V, reference {reference} V, in3 {input1} V, "
+                     f"out {2 * input1 - reference} V")
+    sets = parameters.adder_sets("\n".join(lines))
+    for adder in "ab":
+        with pytest.raises(parameters.ExtractionError):
+            parameters.adder_terms(sets[adder], same_input=adder == "b")
+
+
+def test_adder_b_needs_one_input_node():
+    sets = parameters.adder_sets(adder_log(TERMS_A, TERMS_B))
     with pytest.raises(parameters.ExtractionError):
-        parameters.adder_sets("set 5: out 0.851 V, expected 0.850 V, error 1.0 mV\n")
+        parameters.adder_terms(sets["a"], same_input=True)
+
+
+@pytest.mark.parametrize("change", ["number", "reference", "twice", "few", "cut"])
+def test_garbled_adder_output_fails(change):
+    text = adder_log(TERMS_A, TERMS_B)
+    if change == "number":
+        text = text.replace("out 0.", "out x0.", 1)
+    elif change == "reference":
+        text = text.replace("reference 1.25 V", "reference 1.05 V", 1)
+    elif change == "twice":
+        text += text.splitlines()[0] + "\n"
+    elif change == "few":
+        text = "\n".join(text.splitlines()[:8])
+    else:
+        text = text.replace(", out", " out", 1)
     with pytest.raises(parameters.ExtractionError):
-        parameters.adder_terms([(0.85, 0.851)] * 4)
-    with pytest.raises(parameters.ExtractionError):
-        parameters.adder_sets(ADDER_LOG.replace("out 1.2498", "out x1.2498"))
+        sets = parameters.adder_sets(text)
+        for adder in "ab":
+            parameters.adder_terms(sets[adder], same_input=adder == "b")
 
 
 def test_noise_share_gives_the_estimate_back():
@@ -80,7 +149,7 @@ def test_swing_limits_must_cover_the_residue_range():
 
 
 def test_parameter_file_round_trip(tmp_path):
-    values = dict(parameters.IDEAL, offset_h2=0.0123, adder_b_gain_error=-0.004)
+    values = dict(parameters.IDEAL, offset_h2=0.0123, adder_b_gain_error_3=-0.004, adder_a_reference_n_v=2e-4)
     path = tmp_path / "model.parameters"
     parameters.write_parameters(path, values, ["heading"])
     assert parameters.read_parameters(path) == pytest.approx(values)
@@ -165,6 +234,27 @@ def test_gain_error_is_not_inl_but_a_bow_is():
     assert worst == pytest.approx(0.8, abs=0.15)
     doubled = [quantize(value + 1.6 * (1 - (value / 128) ** 2)) for value in targets]
     assert bench.inl(bench.transitions(targets, doubled))[0] == pytest.approx(1.6, abs=0.15)
+
+
+def test_ramp_must_cross_every_transition(tmp_path, monkeypatch):
+    targets = bench.ramp_points()
+    assert bench.crossed(bench.transitions(targets, [quantize(value) for value in targets])) == 255
+    # 2.7 % low stops short of the top codes within 128 LSB, and reaches them within 136
+    short = [value for value in targets if -129 < value <= 128.0625]
+    assert bench.crossed(bench.transitions(short, [quantize(0.973 * value) for value in short])) == 250
+    assert bench.crossed(bench.transitions(targets, [quantize(0.973 * value) for value in targets])) == 255
+
+    def model(gain):
+        def run_model(folder, name, jobs, parameters):
+            return [bench.Conversion(index, False, 0, 0, quantize(gain * value), 0, 0.85)
+                    for index, value in enumerate(targets)]
+        return run_model
+
+    monkeypatch.setattr(bench, "run_model", model(0.9))
+    with pytest.raises(bench.BenchError, match="every transition"):
+        bench.bench_ramp(tmp_path, tmp_path / "p")
+    monkeypatch.setattr(bench, "run_model", model(0.973))
+    bench.bench_ramp(tmp_path, tmp_path / "p")
 
 
 def test_transitions_count_codes_whatever_their_order():
@@ -263,28 +353,6 @@ def test_conversion_lines_must_be_whole_and_in_order():
         bench.read_conversions(good.replace("conversion 1", "conversion 2"))
 
 
-# Calibration in the offset bench
-
-def test_calibration_parameters_reproduce_the_raw_offset():
-    values = offset_post.calibration_parameters(6.0)
-    assert values["offset_h2"] * 15 / 16 == pytest.approx(6.0 * LSB)
-    assert values["noise_rms_v"] == pytest.approx(parameters.noise_per_output(0.25))
-
-
-def test_calibrated_residual_needs_64_conversions_and_one_word():
-    conversions = [bench.Conversion(index, False, 40, 0, 0, 640, 0.85) for index in range(64)]
-    assert offset_post.calibrated(conversions) == pytest.approx((0.0, 0.0))
-    conversions[5] = bench.Conversion(5, False, 48, 0, 1, 640, 0.85)
-    code, residual = offset_post.calibrated(conversions)
-    assert code == pytest.approx(1 / 64)
-    assert residual == pytest.approx(1 / 64)
-    with pytest.raises(offset_post.BenchError):
-        offset_post.calibrated(conversions[:63])
-    conversions[9] = bench.Conversion(9, False, 40, 0, 0, 600, 0.85)
-    with pytest.raises(offset_post.BenchError):
-        offset_post.calibrated(conversions)
-
-
 # The model itself, in Icarus
 
 @pytest.fixture(scope="module")
@@ -320,24 +388,163 @@ def test_ideal_model_converts_exactly(model_vvp, tmp_path):
     assert conversions[4].unquantized == pytest.approx(0.5 * 9 / 16 * 0.2345 / LSB * 8, abs=0.01)
 
 
-def test_model_terms_move_the_result_with_their_sign(model_vvp, tmp_path):
-    jobs = ["noise 0 0", "calibrate 0", bench.convert_line(0, 0, 0, [0.0] * 8),
-            bench.convert_line(0, 0, 0xF, [0.5] + [0.0] * 7)]
+# Reference of the cycle equations, with the model's terms, for known answers
 
-    def measured(values):
-        conversions = bench.read_conversions(run(model_vvp, tmp_path, jobs, values).stdout)
-        return [item for item in conversions if not item.calibration]
+def planes(height, coefficients, lines):
+    rows = 2 ** height
+    return [sum((1 if coefficients[slot] >= 0 else -1) * (abs(coefficients[slot]) >> (4 - bit) & 1) * lines[slot]
+                for slot in range(rows)) / (2 * rows) for bit in range(1, 5)]
 
-    ideal = measured(parameters.IDEAL)
+
+def decide(level, values):
+    if level - VCM > values["trip_high_v"]:
+        return 1
+    return 0 if level - VCM > values["trip_low_v"] else -1
+
+
+def limited(level, values):
+    return min(max(level, values["output_low_v"]), values["output_high_v"])
+
+
+def addition(adder, input1, decision, input3, values):
+    terms = {term: values[f"adder_{adder}_{term}"] for term in parameters.ADDER_TERMS}
+    return limited(adder_out(input1, VCM + 0.4 * decision, input3, terms), values)
+
+
+def reference_conversion(partial_products, values, force_mid=False):
+    """Raw word R and r_8 of one conversion: u_k = P_k + r_(k-1) - d1 Vr, r_k = 2 u_k - d2 Vr."""
+    residue = addition("b", VCM, 0, VCM, values)
+    raw = 0
+    for cycle in range(1, 9):
+        plane = limited(VCM + partial_products[cycle - 1], values) if cycle <= 4 else VCM
+        first = 0 if force_mid and cycle == 1 else decide((plane + residue) / 2, values)
+        middle = addition("a", plane, first, residue, values)
+        second = decide(middle, values)
+        residue = addition("b", middle, second, middle, values)
+        raw += (2 * first + second) * 2 ** (9 - cycle)
+    return raw + decide(residue, values), residue
+
+
+FORCED = (1, 2, 0, 0xFFFF, [0.8, 0.8, 0.8, 0.8, 0, 0, 0, 0])
+IMAGE = (0, 2, 0x0C, 0x7788, [0.7, 0.7, 0.8, 0.8, 0, 0, 0, 0])
+STEPS = [(0, 0, 0, 0xF, [value, 0, 0, 0, 0, 0, 0, 0]) for value in (-0.71, -0.43, -0.2, 0.05, 0.31, 0.52, 0.77)]
+
+
+def job(vector):
+    force_mid, height, sign, magnitude, lines = vector
+    return bench.convert_line(height, sign, magnitude, lines, force_mid)
+
+
+def expected(vector, values):
+    force_mid, height, sign, magnitude, lines = vector
+    coefficients = [(-1 if sign >> slot & 1 else 1) * (magnitude >> (4 * slot) & 0xF) for slot in range(8)]
+    raw, residue = reference_conversion(planes(height, coefficients, lines), values, bool(force_mid))
+    return raw, residue
+
+
+def measured(model_vvp, folder, vectors, values, noise_seed=None):
+    heights = []
+    jobs = ["noise 0 0" if noise_seed is None else f"noise 1 {noise_seed}"]
+    for vector in vectors:
+        if vector[1] not in heights[-1:]:
+            jobs.append(f"calibrate {vector[1]}")
+            heights.append(vector[1])
+        jobs.append(job(vector) if isinstance(vector, tuple) else vector)
+    done = run(model_vvp, folder, jobs, values)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [item for item in bench.read_conversions(done.stdout) if not item.calibration]
+
+
+def check_against_reference(model_vvp, folder, vectors, values):
+    conversions = measured(model_vvp, folder, vectors, values)
+    for vector, item in zip(vectors, conversions):
+        raw, residue = expected(vector, values)
+        assert item.raw == raw
+        assert item.residue == pytest.approx(residue, abs=1e-9)
+    return conversions
+
+
+def test_reference_of_the_cycles_matches_the_ideal_model(model_vvp, tmp_path):
+    conversions = check_against_reference(model_vvp, tmp_path, [FORCED, IMAGE] + STEPS, parameters.IDEAL)
+    assert conversions[0].unquantized == pytest.approx(0.4 * 15 / 16 / LSB * 8, abs=1e-6)
+    assert conversions[1].unquantized == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("adder, weight", [("a", 1 - 2.0 ** -8), ("b", 1 - 2.0 ** -9)])
+def test_adder_offset_has_its_weight_in_the_result(model_vvp, tmp_path, adder, weight):
+    # u_k counts 2^-k in T, r_k counts 2^-(k+1), and adder B's clearing output r_0 counts 1/2
+    zero = (0, 2, 0, 0, [0.0] * 8)
+    ideal = measured(model_vvp, tmp_path, [zero], parameters.IDEAL)[0]
+    shifted = measured(model_vvp, tmp_path, [zero], dict(parameters.IDEAL, **{f"adder_{adder}_offset_v": 0.002}))[0]
+    assert (shifted.unquantized - ideal.unquantized) / 8 == pytest.approx(0.002 * weight / LSB, abs=1e-6)
+
+
+@pytest.mark.parametrize("term, value", [("gain_error_12", 0.01), ("gain_error_3", -0.01), ("curvature_per_v", 0.05),
+                                         ("reference_p_v", 0.002), ("reference_n_v", -0.002)])
+def test_each_adder_term_gives_its_known_answer(model_vvp, tmp_path, term, value):
+    vectors = [FORCED, IMAGE] + STEPS
+    ideal = measured(model_vvp, tmp_path, vectors, parameters.IDEAL)
+    for adder in "ab":
+        values = dict(parameters.IDEAL, **{f"adder_{adder}_{term}": value})
+        conversions = check_against_reference(model_vvp, tmp_path, vectors, values)
+        moved = max(abs(item.unquantized - base.unquantized) for item, base in zip(conversions, ideal)) / 8
+        assert moved > 0.1
+
+
+def test_adder_b_terms_stay_apart_from_adder_a(model_vvp, tmp_path):
+    # The same term on adder A and on adder B gives two different answers, each its own
+    vectors = [FORCED, IMAGE] + STEPS
+    for term, value in (("gain_error_3", 0.01), ("reference_p_v", 0.002), ("curvature_per_v", 0.05)):
+        results = {}
+        for adder in "ab":
+            values = dict(parameters.IDEAL, **{f"adder_{adder}_{term}": value})
+            results[adder] = [item.unquantized for item in check_against_reference(model_vvp, tmp_path, vectors, values)]
+        assert max(abs(a - b) for a, b in zip(results["a"], results["b"])) / 8 > 0.05
+
+
+def test_noise_rms_over_2000_conversions(model_vvp, tmp_path):
+    sigma = parameters.noise_per_output(0.2)
+    zero = (0, 2, 0, 0, [0.0] * 8)
+    conversions = measured(model_vvp, tmp_path, [zero] * 2000, dict(parameters.IDEAL, noise_rms_v=sigma), 12345)
+    values = [item.unquantized / 8 for item in conversions]
+    mean = sum(values) / len(values)
+    rms = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    assert rms == pytest.approx(0.2, rel=0.05)
+    assert abs(mean) < 0.02
+
+
+def test_trip_points_moved_within_a_quarter_of_vr_leave_the_result_exact(model_vvp, tmp_path):
+    vectors = [(0, 0, 0, 0xF, [-0.79963 + index * 0.0213, 0, 0, 0, 0, 0, 0, 0]) for index in range(76)]
+    ideal = measured(model_vvp, tmp_path, vectors, parameters.IDEAL)
+    for high, low in ((0.18, -0.1), (0.1, -0.02), (0.03, -0.17)):
+        values = dict(parameters.IDEAL, trip_high_v=high, trip_low_v=low)
+        conversions = check_against_reference(model_vvp, tmp_path, vectors, values)
+        # R keeps within its last decision's step of 1/8 LSB, and F does not move
+        assert max(abs(item.raw - base.raw) for item, base in zip(conversions, ideal)) <= 1
+        assert [item.unquantized for item in conversions] == pytest.approx([item.unquantized for item in ideal], abs=1e-6)
+        # the decisions and residues did move
+        assert max(abs(item.residue - base.residue) for item, base in zip(conversions, ideal)) > 0.05
+
+
+@pytest.mark.parametrize("limit, value", [("output_high_v", 1.2), ("output_low_v", 0.5)])
+def test_output_limit_clips_the_forced_vector(model_vvp, tmp_path, limit, value):
+    forced = FORCED if limit == "output_high_v" else (1, 2, 0x0F, 0xFFFF, FORCED[4])
+    ideal = measured(model_vvp, tmp_path, [forced], parameters.IDEAL)[0]
+    values = dict(parameters.IDEAL, **{limit: value})
+    clipped = check_against_reference(model_vvp, tmp_path, [forced], values)[0]
+    assert abs(clipped.unquantized - ideal.unquantized) / 8 > 1.0
+
+
+def test_accumulator_terms_keep_sign_scale_and_height(model_vvp, tmp_path):
+    zero, signal = (0, 0, 0, 0, [0.0] * 8), (0, 0, 0, 0xF, [0.5] + [0.0] * 7)
+    ideal = measured(model_vvp, tmp_path, [zero, signal], parameters.IDEAL)
     # 1 mV at P in every plane is 15/16 mV at T
-    shifted = measured(dict(parameters.IDEAL, offset_h0=0.001))
+    shifted = measured(model_vvp, tmp_path, [zero, signal], dict(parameters.IDEAL, offset_h0=0.001))
     assert (shifted[0].unquantized - ideal[0].unquantized) / 8 == pytest.approx(0.001 * 15 / 16 / LSB, abs=0.01)
-    # a gain error of +1 % on Cs/Cf only scales the signal
-    gained = measured(dict(parameters.IDEAL, gain_error_h0=0.01))
-    signal = ideal[1].unquantized - ideal[0].unquantized
-    assert gained[1].unquantized - gained[0].unquantized == pytest.approx(1.01 * signal, rel=1e-4)
-    # a height code's offset stays in its own code
-    other = measured(dict(parameters.IDEAL, offset_h3=0.01))
+    gained = measured(model_vvp, tmp_path, [zero, signal], dict(parameters.IDEAL, gain_error_h0=0.01))
+    signal_f = ideal[1].unquantized - ideal[0].unquantized
+    assert gained[1].unquantized - gained[0].unquantized == pytest.approx(1.01 * signal_f, rel=1e-4)
+    other = measured(model_vvp, tmp_path, [zero, signal], dict(parameters.IDEAL, offset_h3=0.01))
     assert other[0].unquantized == pytest.approx(ideal[0].unquantized)
 
 

@@ -28,9 +28,13 @@ VCM_V = 0.85
 VR_V = 0.4
 LSB_V = 2 * VR_V / 256
 FULL_COEFFICIENT = 15
-RAMP_LOW_LSB = -129.0 + 1 / 16
-RAMP_HIGH_LSB = 128.0 + 1 / 16
+# The ramp runs 8 LSB past both ends, so that a gain error of a few percent still reaches every code.
+RAMP_LOW_LSB = -136.0 + 1 / 16
+RAMP_HIGH_LSB = 136.0 + 1 / 16
 RAMP_STEPS_PER_LSB = 8
+CODE_LOW = -128
+CODE_HIGH = 127
+TRANSITIONS = CODE_HIGH - CODE_LOW
 # The smallest and the largest Cf; INL comes from the adders and comparators, which every height shares
 RAMP_HEIGHTS = (0, 3)
 HAAR_HEIGHT = 1
@@ -311,6 +315,11 @@ def ideal_lsb(vector, differences):
 
 # Benches
 
+def crossed(levels):
+    """How many of the 255 transitions between -128 and 127 a ramp crossed."""
+    return sum(1 for code in levels if CODE_LOW < code <= CODE_HIGH)
+
+
 def bench_ramp(folder, parameters):
     targets = ramp_points()
     worst, worst_ideal, heights = 0.0, 0.0, {}
@@ -318,11 +327,15 @@ def bench_ramp(folder, parameters):
         conversions = run_model(folder, f"ramp_h{height}", ramp_jobs(height, targets), parameters)
         levels = transitions(targets, [item.result for item in conversions])
         value, ideal = inl(levels)
-        heights[height] = (value, ideal, len(levels))
+        heights[height] = (value, ideal, crossed(levels))
         worst, worst_ideal = max(worst, value), max(worst_ideal, ideal)
     for height, (value, ideal, count) in heights.items():
-        print(f"ramp at h = {height}: {count} transitions, INL {value:.4f} LSB, "
+        print(f"ramp at h = {height}: {count} of {TRANSITIONS} transitions crossed, INL {value:.4f} LSB, "
               f"worst distance from the ideal transitions {ideal:.4f} LSB")
+    short = [height for height, (_, _, count) in heights.items() if count < TRANSITIONS]
+    if short:
+        raise BenchError(f"the ramp at h = {', '.join(map(str, short))} did not cross every transition, "
+                         "so its INL covers part of the range")
     print(f"transition_error_lsb = {worst_ideal:.6g}")
     print(f"inl_lsb = {worst:.6g}")
 

@@ -11,7 +11,10 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_vectors  # noqa: E402
@@ -36,10 +39,13 @@ FULL_PLANE_CURRENT_NA = 41.0
 # B's clearing output r_0 enters u_1 whole, so it counts 1/4 as well.
 RESIDUE_NOISE_SHARE = 0.25 + sum(4.0 ** -k + 4.0 ** -(k + 1) for k in range(1, 9))
 
+# Terms of each addition, in the model's order
+ADDER_TERMS = ("gain_error_12", "gain_error_3", "offset_v", "reference_p_v", "reference_n_v", "curvature_per_v")
+
 NAMES = (
     "gain_error_h0", "gain_error_h1", "gain_error_h2", "gain_error_h3",
     "offset_h0", "offset_h1", "offset_h2", "offset_h3",
-    "adder_a_gain_error", "adder_a_offset_v", "adder_b_gain_error", "adder_b_offset_v",
+    *(f"adder_{adder}_{term}" for adder in "ab" for term in ADDER_TERMS),
     "trip_high_v", "trip_low_v", "output_low_v", "output_high_v", "noise_rms_v",
 )
 
@@ -113,34 +119,99 @@ def accumulator_terms(held_zero_v, held_full_v, ideal_step_v, vcm_v):
     return (held_full_v - held_zero_v) / ideal_step_v - 1.0, held_zero_v - vcm_v
 
 
-ADDER_SET = re.compile(r"set\s+(\d+):\s+out\s+(\S+)\s+V,\s+expected\s+(\S+)\s+V,\s+error\s+(\S+)\s+mV")
+@dataclass
+class AdderSet:
+    input1: float
+    reference: float
+    input3: float
+    out: float
+
+    @property
+    def ideal(self):
+        return self.input1 - self.reference + self.input3
+
+    @property
+    def decision(self):
+        return round((self.reference - VCM_V) / VR_V)
+
+
+ADDER_SET = re.compile(r"adder\s+([ab])\s+set\s+(\d+):\s+in1\s+(\S+)\s+V,\s+reference\s+(\S+)\s+V,"
+                       r"\s+in3\s+(\S+)\s+V,\s+out\s+(\S+)\s+V")
+# A reference must sit within this of VCM or VCM +/- Vr to tell which one the set chose.
+REFERENCE_TOLERANCE_V = 0.05
+# Adder B's two inputs are one node, so they may differ by no more than the run's accuracy.
+SAME_INPUT_TOLERANCE_V = 1e-3
 
 
 def adder_sets(text):
-    sets = {}
-    for match in ADDER_SET.finditer(text):
+    """The settled sets of each adder that the model's adder deck printed, by adder."""
+    sets = {"a": {}, "b": {}}
+    for line in text.splitlines():
+        if not re.search(r"adder\s+[ab]\s+set\s", line):
+            continue
+        match = ADDER_SET.search(line)
+        if not match:
+            raise ExtractionError(f"unreadable adder set line: {line.strip()!r}")
         try:
-            out, expected = float(match[2]), float(match[3])
+            values = [float(field) for field in match.groups()[2:]]
         except ValueError:
-            raise ExtractionError(f"unreadable adder set line: {match[0]!r}") from None
-        sets[int(match[1])] = (expected, out)
-    if len(sets) < 3:
-        raise ExtractionError(f"the adder run gave {len(sets)} sets, at least 3 are needed")
-    return [sets[key] for key in sorted(sets)]
+            raise ExtractionError(f"unreadable adder set line: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ExtractionError(f"adder set line with a value that is not a number: {line.strip()!r}")
+        item = AdderSet(*values)
+        if abs(item.reference - (VCM_V + item.decision * VR_V)) > REFERENCE_TOLERANCE_V:
+            raise ExtractionError(f"adder {match[1]} set {match[2]}: {item.reference} V is no reference")
+        if int(match[2]) in sets[match[1]]:
+            raise ExtractionError(f"adder {match[1]} set {match[2]} printed twice")
+        sets[match[1]][int(match[2])] = item
+    return {adder: [found[key] for key in sorted(found)] for adder, found in sets.items()}
 
 
-def adder_terms(sets):
-    """Least-squares fit of out - expected = offset + gain_error (expected - VCM)."""
-    levels = [expected - VCM_V for expected, _ in sets]
-    errors = [out - expected for expected, out in sets]
-    count = len(sets)
-    mean_level = sum(levels) / count
-    mean_error = sum(errors) / count
-    spread = sum((level - mean_level) ** 2 for level in levels)
-    if spread < 1e-4:
-        raise ExtractionError("the adder sets do not spread enough to give a gain")
-    gain_error = sum((level - mean_level) * (error - mean_error) for level, error in zip(levels, errors)) / spread
-    return gain_error, mean_error - gain_error * mean_level
+def check_crossing(sets, same_input):
+    """Every reference must meet the same three output levels, and with two inputs each pair of
+    reference and level must come with two splits of Vin1 - Vin2 against Vin3. Otherwise a
+    reference term hides in the gains, as a fit can still pass through every set."""
+    splits = {}
+    for item in sets:
+        key = (item.decision, round(item.ideal, 2))
+        splits.setdefault(key, set()).add(round(item.input1 - item.reference, 2))
+    levels = [{level for decision, level in splits if decision == choice} for choice in (-1, 0, 1)]
+    common = set.intersection(*levels)
+    if len(common) < 3:
+        raise ExtractionError(f"the adder sets meet every reference at {len(common)} common output levels, 3 are needed")
+    if not same_input and any(len(splits[(choice, level)]) < 2 for choice in (-1, 0, 1) for level in common):
+        raise ExtractionError("the adder sets give one split of Vin1 - Vin2 against Vin3 at some reference and level")
+
+
+def adder_terms(sets, same_input=False):
+    """Least-squares fit of one adder's terms to its sets, and the rms of what they leave, in V.
+
+    out - (Vin1 - Vin2 + Vin3) = e12 (Vin1 - Vin2) + e3 (Vin3 - VCM) + offset at the chosen
+    reference + curvature (Vin1 - Vin2 + Vin3 - VCM)^2. With both inputs on one node the two gains
+    cannot be told apart from the reference offsets, so they are fitted as one and share it."""
+    if len(sets) < 6:
+        raise ExtractionError(f"the adder run gave {len(sets)} sets, at least 6 are needed")
+    if same_input and any(abs(item.input1 - item.input3) > SAME_INPUT_TOLERANCE_V for item in sets):
+        raise ExtractionError("the adder's two inputs differ, so they are not one node")
+    check_crossing(sets, same_input)
+    rows, errors = [], []
+    for item in sets:
+        level = item.ideal - VCM_V
+        gains = [level] if same_input else [item.input1 - item.reference, item.input3 - VCM_V]
+        choices = [float(item.decision == 0), float(item.decision == 1), float(item.decision == -1)]
+        rows.append(gains + choices + [level ** 2])
+        errors.append(item.out - item.ideal)
+    matrix, errors = np.array(rows), np.array(errors)
+    if np.linalg.matrix_rank(matrix, tol=1e-6) < matrix.shape[1]:
+        raise ExtractionError("the adder sets do not cross references, levels and splits enough to give every term")
+    solution, *_ = np.linalg.lstsq(matrix, errors, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ solution - errors) ** 2)))
+    solution = [float(value) for value in solution]
+    gain_12, gain_3 = (solution[0], solution[0]) if same_input else (solution[0], solution[1])
+    offset, positive, negative, curvature = solution[-4:]
+    terms = dict(gain_error_12=gain_12, gain_error_3=gain_3, offset_v=offset, reference_p_v=positive - offset,
+                 reference_n_v=negative - offset, curvature_per_v=curvature)
+    return terms, residual
 
 
 def noise_per_output(residue_lsb_rms):
@@ -318,11 +389,13 @@ def extract(folder, header, netlist, heights=(0, 1, 2, 3), noise=True, report=pr
         values[f"gain_error_h{height}"] = gain_error
         values[f"offset_h{height}"] = offset
 
-    text, cpu["adder"] = run_deck(folder / "adder", block_deck("adder.sp", header, netlist))
-    gain_error, offset = adder_terms(adder_sets(text))
+    text, cpu["adder"] = run_deck(folder / "adder", block_deck("model_adder.sp", header, netlist))
+    sets = adder_sets(text)
     for adder in ("a", "b"):
-        values[f"adder_{adder}_gain_error"] = gain_error
-        values[f"adder_{adder}_offset_v"] = offset
+        terms, residual = adder_terms(sets[adder], same_input=adder == "b")
+        for term, value in terms.items():
+            values[f"adder_{adder}_{term}"] = value
+        report(f"adder {adder.upper()}: {len(sets[adder])} sets, rms {1e3 * residual:.4f} mV left by the fit")
 
     text, cpu["comp_trip"] = run_deck(folder / "comp_trip", block_deck("comp_trip.sp", header, netlist))
     values["trip_high_v"] = echoed(text, "trip_high_mv") / 1000

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Raw offset of a single zero-weighted conversion, in LSB, from the controller's line, then the
-calibrated offset of the model with the controller on this sample's raw offset."""
+"""Raw offset of one zero-weighted transistor conversion, then the calibrated offset that the model
+with the controller gives on zero-sum images when it carries this sample's offset."""
 import os
 import statistics
 import sys
@@ -11,38 +11,74 @@ from column_post import BenchError, read_conversions
 import model_bench
 import model_parameters
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 HEIGHT = 2
 SEED_BASE = 7100
-# The post step has no corner header to run the noise deck with, so the model takes the noise
-# row's bound, the most noise that a passing column may have.
+IMAGE_CONVERSIONS = 64
+# The post step has no corner header to run the block decks or the noise deck with. The block terms
+# come from a file that the block runs wrote at the corner, and the noise is the noise row's bound,
+# the most that a passing column may have.
 NOISE_BOUND_LSB = 0.25
+# Slots 0 and 1 at 0.7 V and +8/16, slots 2 and 3 at 0.8 V and -7/16: T is zero and P_k is +175,
+# -200, -200 and -200 mV, so the image takes other decisions and references than the calibration.
+IMAGE_LINES = (0.7, 0.7, 0.8, 0.8, 0.0, 0.0, 0.0, 0.0)
+IMAGE_COEFFICIENTS = (8, 8, -7, -7, 0, 0, 0, 0)
+# Placing the sample's offset is repeated until the model's zero-weighted result is this close (F units).
+PLACEMENT_TOLERANCE = 0.01
+PLACEMENT_STEPS = 3
 
 
-def raw_lsb(text):
-    return read_conversions(text, 1)[0].raw / 8
+def block_terms_path(corner):
+    return CASES / f"model_terms_{corner}.txt"
 
 
-def calibration_parameters(raw_offset_lsb):
-    """Ideal model whose zero-weighted conversion reads raw_offset_lsb, with the bound's noise.
-
-    The offset sits at P in every bit plane, which weights it by 1/2 + 1/4 + 1/8 + 1/16."""
-    values = dict(model_parameters.IDEAL)
-    for height in range(4):
-        values[f"offset_h{height}"] = raw_offset_lsb * model_parameters.LSB_V * 16 / 15
-    values["noise_rms_v"] = model_parameters.noise_per_output(NOISE_BOUND_LSB)
-    return values
+def sample_result(text):
+    """The sample's raw word in LSB and its unquantized zero-weighted result F_0 in eighth-LSB units."""
+    conversion = read_conversions(text, 1)[0]
+    residue = model_parameters.echoed(text, "residue_v")
+    if not 0.0 < residue < 1.8:
+        raise BenchError(f"r_8 of {residue} V is off the rails, so the residue was not read")
+    return conversion.raw / 8, conversion.raw - conversion.final + 2 * (residue - model_bench.VCM_V) / model_bench.VR_V
 
 
-def calibration_jobs(seed):
-    zero = model_bench.convert_line(HEIGHT, 0, 0, [0.0] * 8)
-    return [f"noise 1 {seed}", f"calibrate {HEIGHT}"] + [zero] * model_bench.OFFSET_CONVERSIONS
+def image_line():
+    sign, magnitude = model_bench.coefficients_word(IMAGE_COEFFICIENTS)
+    return model_bench.convert_line(HEIGHT, sign, magnitude, list(IMAGE_LINES))
+
+
+def zero_line():
+    return model_bench.convert_line(HEIGHT, 0, 0, [0.0] * 8)
+
+
+def zero_result(folder, values, name):
+    """The model's unquantized zero-weighted result with its noise off, in eighth-LSB units."""
+    parameters = folder / f"{name}.parameters"
+    model_parameters.write_parameters(parameters, values)
+    conversions = model_bench.run_model(folder, name, ["noise 0 0", f"calibrate {HEIGHT}", zero_line()], parameters)
+    return conversions[0].unquantized
+
+
+def place_offset(folder, values, target):
+    """The block terms with the accumulator's offset at this height moved until the model's
+    zero-weighted result is target. An offset at P counts 15/16 in T, since it enters every plane."""
+    placed = dict(values)
+    for step in range(PLACEMENT_STEPS):
+        result = zero_result(folder, placed, f"placement_{step}")
+        if abs(result - target) <= PLACEMENT_TOLERANCE:
+            return placed, result
+        placed[f"offset_h{HEIGHT}"] += (target - result) / 8 * model_parameters.LSB_V * 16 / 15
+    result = zero_result(folder, placed, "placement_check")
+    if abs(result - target) > PLACEMENT_TOLERANCE:
+        raise BenchError(f"the model's zero-weighted result stays at {result:.4f}, the sample's is {target:.4f}")
+    return placed, result
 
 
 def calibrated(conversions):
-    """Mean output code and mean unquantized residual, in LSB, of the conversions after calibration."""
-    if len(conversions) != model_bench.OFFSET_CONVERSIONS:
-        raise BenchError(f"{len(conversions)} conversions after the calibration, "
-                         f"{model_bench.OFFSET_CONVERSIONS} expected")
+    """Mean output code and mean unquantized residual, in LSB, of the image conversions after the
+    calibration. The image's weighted sum is zero, so both are the calibrated offset."""
+    if len(conversions) != IMAGE_CONVERSIONS:
+        raise BenchError(f"{len(conversions)} conversions after the calibration, {IMAGE_CONVERSIONS} expected")
     offsets = {item.offset for item in conversions}
     if len(offsets) != 1:
         raise BenchError("the offset word changed after the calibration")
@@ -50,26 +86,43 @@ def calibrated(conversions):
     return statistics.fmean(item.result for item in conversions), statistics.fmean(residual)
 
 
+def image_offset(folder, values, seed):
+    """The controller calibrates with the model's noise on, then converts the image 64 times."""
+    parameters = folder / "model.parameters"
+    model_parameters.write_parameters(parameters, values)
+    jobs = [f"noise 1 {seed}", f"calibrate {HEIGHT}"] + [image_line()] * IMAGE_CONVERSIONS
+    conversions = model_bench.run_model(folder, "image", jobs, parameters)
+    code, residual = calibrated(conversions)
+    return code, residual, conversions[0].offset
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        value = raw_lsb((folder / "run.log").read_text(errors="replace"))
-    except (BenchError, OSError) as error:
+        raw, target = sample_result((folder / "run.log").read_text(errors="replace"))
+    except (BenchError, model_parameters.ExtractionError, OSError) as error:
         print(f"offset_post: {error}", file=sys.stderr)
         return 1
-    print(f"raw_lsb = {value:.4g}")
+    print(f"sample: raw word {raw:+.4f} LSB, unquantized zero-weighted result {target / 8:+.4f} LSB")
+    print(f"raw_lsb = {raw:.4g}")
 
     try:
+        source = block_terms_path(corner)
+        values = model_parameters.read_parameters(source)
+        values["noise_rms_v"] = model_parameters.noise_per_output(NOISE_BOUND_LSB)
+        print(f"model: block terms from {source.relative_to(ROOT)}, written by the block runs at {corner}; "
+              f"noise at the noise row's bound of {NOISE_BOUND_LSB} LSB rms; the sample's offset is placed "
+              f"at P, and nothing else of the sample reaches the model")
+        placed, result = place_offset(folder, values, target)
         seed = SEED_BASE + int(os.environ.get("SIGNOFF_SEED", "0"))
-        parameters = folder / "model.parameters"
-        model_parameters.write_parameters(parameters, calibration_parameters(value),
-                                          [f"ideal column model with the raw offset {value:.4g} LSB"])
-        conversions = model_bench.run_model(folder, "calibration", calibration_jobs(seed), parameters)
-        code, residual = calibrated(conversions)
+        code, residual, word = image_offset(folder, placed, seed)
     except (BenchError, model_bench.BenchError, model_parameters.ExtractionError, OSError, ValueError) as error:
         print(f"offset_post: {error}", file=sys.stderr)
         return 1
-    print(f"model: calibration with noise seed {seed}, offset word {conversions[0].offset}, "
+    print(f"model: offset_h{HEIGHT} {placed[f'offset_h{HEIGHT}'] * 1e3:+.4f} mV gives a zero-weighted result of "
+          f"{result / 8:+.4f} LSB; calibration with noise seed {seed}, offset word {word}")
+    print(f"model: {IMAGE_CONVERSIONS} conversions of the zero-sum image, mean code {code:+.4f} LSB, "
           f"mean unquantized residual {residual:+.4f} LSB")
     print(f"calibrated_unquantized_lsb = {abs(residual):.4g}")
     print(f"calibrated_lsb = {abs(code):.4g}")
