@@ -66,8 +66,8 @@ module column_model #(parameter string PARAMETER_FILE = "") (
     localparam int ADDER_B = 1;
     localparam int ADDER_TERMS = 6;
     localparam int FIRST_ADDER_TERM = 8;
-    localparam int FIRST_COMPARATOR_TERM = FIRST_ADDER_TERM + 2 * ADDER_TERMS;
-    localparam int PARAMETER_COUNT = FIRST_COMPARATOR_TERM + 5;
+    localparam int FIRST_SHARED_TERM = FIRST_ADDER_TERM + 2 * ADDER_TERMS;
+    localparam int PARAMETER_COUNT = FIRST_SHARED_TERM + 5;
 
     string parameter_names [PARAMETER_COUNT] = '{
         "gain_error_h0", "gain_error_h1", "gain_error_h2", "gain_error_h3",
@@ -185,7 +185,7 @@ module column_model #(parameter string PARAMETER_FILE = "") (
             gain_error[index] = value;
         end else if (index < FIRST_ADDER_TERM) begin
             offset_v[index - 4] = value;
-        end else if (index < FIRST_COMPARATOR_TERM) begin
+        end else if (index < FIRST_SHARED_TERM) begin
             adder = (index - FIRST_ADDER_TERM) / ADDER_TERMS;
             case ((index - FIRST_ADDER_TERM) % ADDER_TERMS)
                 0: adder_gain_error_12[adder]   = value;
@@ -197,7 +197,7 @@ module column_model #(parameter string PARAMETER_FILE = "") (
                 default: ;
             endcase
         end else begin
-            case (index - FIRST_COMPARATOR_TERM)
+            case (index - FIRST_SHARED_TERM)
                 0: trip_high_v   = value;
                 1: trip_low_v    = value;
                 2: output_low_v  = value;

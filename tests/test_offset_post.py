@@ -119,3 +119,16 @@ def test_reference_term_moves_the_image_and_not_the_calibration(model_built, pla
     assert abs(base_code) < 0.1
     if moved > 0.5:
         assert abs(code) > 0.5
+
+
+def test_main_prints_both_figures_and_where_the_terms_come_from(model_built, monkeypatch, capsys):
+    (model_built / "run.log").write_text("conversion 0 raw 24 final 1 result 3 offset 0\nresidue_v = 0.9123\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(model_built))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert offset_post.main() == 0
+    printed = capsys.readouterr().out
+    assert "raw_lsb = 3\n" in printed
+    assert "model_terms_tt.txt" in printed and "noise row's bound" in printed
+    assert float(printed.split("calibrated_lsb = ")[1].split()[0]) < 0.5
+    assert "calibrated_unquantized_lsb = " in printed
