@@ -13,29 +13,30 @@ VREFN refn_s 0 0.45
 RREFN refn_s VREFN 1k
 
 * inputs
-* Adder A's Vin1 and Vin3 are set apart, so that each (reference, level) pair is met with two
-* splits of Vin1 - Vin2 against Vin3. Adder B's two inputs are one node, as in the column, and its
-* second set at each pair sits a third further from VCM. Each input changes while it is not sampled.
+* Adder A's Vin1 and Vin3 are set apart, so that each reference meets the outputs VCM and VCM +/- Vr
+* with two splits of Vin1 - Vin2 against Vin3. Inputs stay within 0.4 to 1.3 V, where the column's
+* outputs settle. Adder B's two inputs are one node, as in the column, and its second set at each
+* pair sits a quarter nearer VCM. Each input changes while it is not sampled.
 VIN1A in1a_s 0 pwl(0n 0.85 300n 0.85 301n 0.85 1068n 0.85 1069n 0.85 1836n 0.85 1837n 0.85 2604n
-+ 0.85 2605n 0.85 3372n 0.85 3373n 0.65 4140n 0.65 4141n 0.5 4908n 0.5 4909n 0.55 5676n 0.55 5677n
-+ 0.45 6444n 0.45 6445n 1.15 7212n 1.15 7213n 0.9 7980n 0.9 7981n 0.9 8748n 0.9 8749n 0.65 9516n
-+ 0.65 9517n 0.8 10284n 0.8 10285n 0.5 11052n 0.5 11053n 1.2 11820n 1.2 11821n 1.05 12588n 1.05
-+ 12589n 1.15 13356n 1.15 13357n 1.2 14124n 1.2 14125n 1.05 14892n 1.05 14893n 0.55 15660n 0.55
-+ 15661n 1.25 16428n 1.25 16429n 0.8)
++ 0.85 2605n 0.85 3372n 0.85 3373n 0.65 4140n 0.65 4141n 0.5 4908n 0.5 4909n 0.4 5676n 0.4 5677n 0.5
++ 6444n 0.5 6445n 1.15 7212n 1.15 7213n 0.9 7980n 0.9 7981n 0.9 8748n 0.9 8749n 0.65 9516n 0.65
++ 9517n 0.8 10284n 0.8 10285n 0.5 11052n 0.5 11053n 1.2 11820n 1.2 11821n 1.05 12588n 1.05 12589n
++ 1.2 13356n 1.2 13357n 1.2 14124n 1.2 14125n 1.05 14892n 1.05 14893n 0.55 15660n 0.55 15661n 1.3
++ 16428n 1.3 16429n 0.8)
 RIN1A in1a_s IN1A 1k
 VIN3A in3a_s 0 pwl(0n 0.85 650n 0.85 651n 0.85 1418n 0.85 1419n 0.85 2186n 0.85 2187n 0.85 2954n
-+ 0.85 2955n 0.85 3722n 0.85 3723n 1.15 4490n 1.15 4491n 0.9 5258n 0.9 5259n 0.45 6026n 0.45 6027n
-+ 0.55 6794n 0.55 6795n 0.65 7562n 0.65 7563n 0.5 8330n 0.5 8331n 1.2 9098n 1.2 9099n 1.05 9866n
-+ 1.05 9867n 0.5 10634n 0.5 10635n 0.8 11402n 0.8 11403n 0.9 12170n 0.9 12171n 0.65 12938n 0.65
-+ 12939n 1.25 13706n 1.25 13707n 0.8 14474n 0.8 14475n 0.55 15242n 0.55 15243n 1.05 16010n 1.05
-+ 16011n 1.15 16778n 1.15 16779n 1.2)
++ 0.85 2955n 0.85 3722n 0.85 3723n 1.05 4490n 1.05 4491n 0.8 5258n 0.8 5259n 0.5 6026n 0.5 6027n 0.4
++ 6794n 0.4 6795n 0.55 7562n 0.55 7563n 0.4 8330n 0.4 8331n 1.2 9098n 1.2 9099n 1.05 9866n 1.05
++ 9867n 0.5 10634n 0.5 10635n 0.8 11402n 0.8 11403n 0.9 12170n 0.9 12171n 0.65 12938n 0.65 12939n
++ 1.3 13706n 1.3 13707n 0.9 14474n 0.9 14475n 0.65 15242n 0.65 15243n 1.15 16010n 1.15 16011n 1.2
++ 16778n 1.2 16779n 1.3)
 RIN3A in3a_s IN3A 1k
 VINB inb_s 0 pwl(0n 0.85 650n 0.85 651n 0.85 1418n 0.85 1419n 0.85 2186n 0.85 2187n 0.85 2954n 0.85
-+ 2955n 0.85 3722n 0.85 3723n 0.9 4490n 0.9 4491n 0.7 5258n 0.7 5259n 0.5 6026n 0.5 6027n 0.45 6794n
-+ 0.45 6795n 0.85 7562n 0.85 7563n 0.65 8330n 0.65 8331n 1.05 9098n 1.05 9099n 0.85 9866n 0.85 9867n
-+ 0.65 10634n 0.65 10635n 0.65 11402n 0.65 11403n 1.05 12170n 1.05 12171n 0.85 12938n 0.85 12939n
-+ 1.2 13706n 1.2 13707n 1 14474n 1 14475n 0.8 15242n 0.8 15243n 0.85 16010n 0.85 16011n 1.25 16778n
-+ 1.25 16779n 1.05)
++ 2955n 0.85 3722n 0.85 3723n 0.85 4490n 0.85 4491n 0.65 5258n 0.65 5259n 0.45 6026n 0.45 6027n 0.5
++ 6794n 0.5 6795n 0.9 7562n 0.9 7563n 0.7 8330n 0.7 8331n 1.05 9098n 1.05 9099n 0.85 9866n 0.85
++ 9867n 0.65 10634n 0.65 10635n 0.65 11402n 0.65 11403n 1.05 12170n 1.05 12171n 0.85 12938n 0.85
++ 12939n 1.25 13706n 1.25 13707n 1.05 14474n 1.05 14475n 0.85 15242n 0.85 15243n 0.8 16010n 0.8
++ 16011n 1.2 16778n 1.2 16779n 1)
 RINB inb_s INB 1k
 
 * bias, loaded by the accumulator's amplifier
