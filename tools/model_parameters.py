@@ -4,6 +4,8 @@
 Run as a command bench step (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set):
     model_parameters.py [PARAMETER_FILE]
 It writes PARAMETER_FILE (default: SIGNOFF_DIR/model.parameters) and prints the block figures.
+The offset bench reads its block terms from such a file at tt, tests/cases/model_terms_tt.txt,
+which must be written again whenever a block changes.
 """
 import math
 import os
@@ -433,7 +435,8 @@ def main(argv):
         folder, header, netlist = environment()
         target = Path(argv[1]) if len(argv) > 1 else folder / "model.parameters"
         values, cpu, _ = extract(folder / "blocks", header, netlist)
-        write_parameters(target, values, [f"column model parameters at corner {os.environ.get('SIGNOFF_CORNER', '?')}"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        write_parameters(target, values, [f"column model parameters from the block runs at corner {corner}"])
     except (ExtractionError, OSError) as error:
         print(f"model_parameters: {error}", file=sys.stderr)
         return 1
