@@ -86,6 +86,7 @@ XL11 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 0 HI 0 HI accu
 XL12 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 0 HI accum_loop load=50f tie_near=1
 XL13 VDDA VCM COLR COLS REF HI 0 0 HI 0 HI HI 0 HI 0 HI HI 0 HI 0 HI 0 HI 0 accum_loop load=50f tie_near=1
 * phi2: Cf in feedback, Cs on COLS
+* At H = 8 (XL23x) the whole of Cf charges through XMFON, XMFOP and the far-plate select gates.
 XL200 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.41
 XL201 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=0.85
 XL202 VDDA VCM COLR COLS REF 0 HI HI 0 0 HI 0 HI HI HI 0 0 HI 0 HI 0 HI 0 HI accum_loop load=50f servo=1 level=1.29
@@ -167,11 +168,20 @@ foreach loop xcu xcl xl10 xl11 xl12 xl13 xl200 xl201 xl202 xl210 xl211 xl212 xl2
     let margin = 180
   end
   echo "margin_$loop = $&margin"
+  let margin_{$loop} = margin
   echo "loopgain_$loop = $&dcgain"
   if margin < worst
     let worst = margin
   end
 end
+let phi2_h8 = margin_xl230
+foreach loop xl231 xl232
+  let candidate = margin_{$loop}
+  if candidate < phi2_h8
+    let phi2_h8 = candidate
+  end
+end
+echo "phase_margin_phi2_h8_deg = $&phi2_h8"
 if $missed > 0
   let worst = 0
 end

@@ -53,22 +53,22 @@ XMFZP FAR FZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 * Separate unit instances, so that a mismatch run draws each unit on its own.
 XCF0A NEAR FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCF0B NEAR FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF1A NEAR1 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF1B NEAR1 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF2A NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF2B NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF2C NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF2D NEAR2 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3A NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3B NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3C NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3D NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3E NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3F NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3G NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCF3H NEAR3 FAR sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF1A NEAR1 FAR1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF1B NEAR1 FAR1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2A NEAR2 FAR2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2B NEAR2 FAR2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2C NEAR2 FAR2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF2D NEAR2 FAR2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3A NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3B NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3C NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3D NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3E NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3F NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3G NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCF3H NEAR3 FAR3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* height selects
+* height selects, near plates
 * Static during a conversion. A branch that is out has its near plate held on VCM, never floating.
 XMH1 NEAR1 H1 NEAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH1N NEAR1 H1B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,6 +79,24 @@ XMH2P NEAR2 H2 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 XMH3 NEAR3 H3 NEAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH3N NEAR3 H3B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH3P NEAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* height selects, far plates
+* An idle branch keeps its far plate on VCM as well, so it holds no charge and never loads OUT.
+* Each select gate scales with its branch, so the three branches charge with one time constant.
+* At H = 8 all of Cf charges through them in series with XMFON and XMFOP, and phi2 keeps about
+* 70 degrees at 0.85 V, ss and -40 C (68 degrees at half these widths).
+XMS1N FAR1 H1 FAR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1P FAR1 H1B FAR VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2N FAR2 H2 FAR VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P FAR2 H2B FAR VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3N FAR3 H3 FAR VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3P FAR3 H3B FAR VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMI1N FAR1 H1B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1P FAR1 H1 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2N FAR2 H2B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2P FAR2 H2 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3N FAR3 H3B VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3P FAR3 H3 VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output compensation
 * In phi1 the amplifier sits in unity feedback with little else on P, and without this
@@ -92,5 +110,8 @@ CWSUM SUM VSSA 4f
 CWTOP TOP VSSA 3f
 CWNEAR NEAR VSSA 6f
 CWFAR FAR VSSA 10f
+CWFAR1 FAR1 VSSA 2f
+CWFAR2 FAR2 VSSA 3f
+CWFAR3 FAR3 VSSA 5f
 CWOUT OUT VSSA 10f
 .ends col_accum
