@@ -132,6 +132,28 @@ def test_accumulator_figures_per_height_code():
         parameters.accumulator_figures("\n".join(lines[:-1]), vectors)
 
 
+def test_accumulator_deck_keeps_the_column_load_on_p(tmp_path):
+    deck, vectors = parameters.accumulator_deck(tmp_path, Path("/h.spice"), Path("/n.spice"), heights=(0, 3))
+    assert len(vectors) == 3
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+    assert options == [".option bypass=0 xtrtol=3 klu"]
+    for instance in ("XADDA ", "XAMPA ", "XCMPH ", "XCMPL ", "XPREH ", "XPREL "):
+        assert any(line.startswith(instance) for line in deck.splitlines()), instance
+    assert "CLOADP" not in deck and "d_pulldown" not in deck
+    assert 'sim_args=["./controller.vvp"]' in deck
+    assert "circuits/adder.sp" not in deck and "circuits/comparator.sp" not in deck
+
+
+def test_accumulator_deck_needs_its_option_line(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    text = (parameters.BENCHES / "accum.sp").read_text()
+    (benches / "accum.sp").write_text(text.replace(".option bypass=0 xtrtol=3", "* no options"))
+    monkeypatch.setattr(parameters, "BENCHES", benches)
+    with pytest.raises(parameters.ExtractionError):
+        parameters.accumulator_deck(tmp_path, Path("/h.spice"), Path("/n.spice"), heights=(0,))
+
+
 def test_block_deck_drops_the_cells_own_files():
     text = parameters.block_deck("comp_trip.sp", Path("/h.spice"), Path("/n.spice"))
     assert ".include /h.spice" in text and ".include /n.spice" in text

@@ -212,7 +212,9 @@ def accumulator_deck(folder, header, netlist, heights=(0, 1, 2, 3)):
     circuit = re.sub(r"(?im)^\s*\.include\s+\.\./build/accum/pixels\.inc\s*$", f".include {folder / 'pixels.inc'}", circuit)
     circuit = re.sub(r"sim_args=\[[^\]]*\]", 'sim_args=["./controller.vvp"]', circuit)
     # KLU, as in the column rig, takes two thirds of the sparse solver's time here and moved P by 0.07 mV at most.
-    circuit = re.sub(r"(?im)^\.option bypass=0\s*$", ".option bypass=0 klu", circuit)
+    circuit, options = re.subn(r"(?im)^(\.option bypass=0\b.*?)\s*$", r"\1 klu", circuit, count=1)
+    if not options:
+        raise ExtractionError("benches/accum.sp has no '.option bypass=0' line")
 
     measures, echoes = [], []
     for index in range(1, len(vectors)):
