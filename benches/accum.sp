@@ -11,9 +11,9 @@ accum: accumulator gain over a full-scale bit plane, with the controller and the
 
 * No device bypass here. With bypass=1 the gain error of one sample moved by up to 0.15 LSB between
 * amplifiers that settle alike, while runs without it agree with reltol=1e-4 to 0.003 LSB.
-* xtrtol=3 as in the column rig, since the comparators' latches need no finer steps. Against the
-* default of 1 it takes a third less time and moves the gain by 0.02 % (0.02 LSB) at most.
-.option bypass=0 xtrtol=3
+* The default time step is kept. At xtrtol=3, as in the column rig, the full-scale gain moved by up to
+* 0.25 % at H = 1 (ff_hot) against the default, through the lines and P read at phase ends.
+.option bypass=0
 
 VDDA VDDA 0 {vdd}
 VREFP0 VREFPS 0 1.25

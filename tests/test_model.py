@@ -136,7 +136,7 @@ def test_accumulator_deck_keeps_the_column_load_on_p(tmp_path):
     deck, vectors = parameters.accumulator_deck(tmp_path, Path("/h.spice"), Path("/n.spice"), heights=(0, 3))
     assert len(vectors) == 3
     options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
-    assert options == [".option bypass=0 xtrtol=3 klu"]
+    assert options == [".option bypass=0 klu"]
     for instance in ("XADDA ", "XAMPA ", "XCMPH ", "XCMPL ", "XPREH ", "XPREL "):
         assert any(line.startswith(instance) for line in deck.splitlines()), instance
     assert "CLOADP" not in deck and "d_pulldown" not in deck
@@ -148,7 +148,7 @@ def test_accumulator_deck_needs_its_option_line(tmp_path, monkeypatch):
     benches = tmp_path / "benches"
     benches.mkdir()
     text = (parameters.BENCHES / "accum.sp").read_text()
-    (benches / "accum.sp").write_text(text.replace(".option bypass=0 xtrtol=3", "* no options"))
+    (benches / "accum.sp").write_text(text.replace(".option bypass=0", "* no options"))
     monkeypatch.setattr(parameters, "BENCHES", benches)
     with pytest.raises(parameters.ExtractionError):
         parameters.accumulator_deck(tmp_path, Path("/h.spice"), Path("/n.spice"), heights=(0,))
