@@ -76,6 +76,32 @@ too it sat 4 to 9 mV above, since XMN's low-Vt charge had partly cancelled XMFB'
 column's zero-weighted conversions read raw 2, -1 and 9 (0.25, -0.13 and 1.1 LSB), r peaks at
 1.291, 1.270 and 1.316 V, and the least loop margin rose from 66.4 to 67.0 degrees.
 
+**Idle feedback capacitors loaded P in every phi2.** All sixteen Cf units shared one far plate, and
+the height code switched only their near plates, so the idle units hung between P and VCM (1.4 pF at
+H = 1). At ss_cold and H = 1 P slewed at 2.5 V/us, ended phi2 20 mV short on the summing node, and the
+model's accumulator block run read the full-scale gain as -2.7 % (-1.2 % at H = 2). Each branch now
+has its own far plate with a gate to the shared one when selected and to VCM when idle, and the same
+run reads -0.16 % at H = 1 at ss_cold. The offset per height moved by 0.12 mV at most, because the
+near switch still opens first.
+
+**The accumulator's block run loaded P with 300 fF in every phase.** In the column adder A's C1 and
+the comparators' sampling capacitors reach P only when they sample it. At H = 1 and tt the deck read
+-0.53 % with the fixed load against -0.22 % without it, so the model learned another circuit. The deck
+now carries adder A and both comparators, driven by the controller's phases through the column's
+drivers. A block run now costs about four times as much (72,400 time points and 247,000 Newton
+iterations at ss_cold for the four heights).
+
+**XSPICE trtol of 3 in the accumulator's block run.** With the column rig's `xtrtol=3` the gain at
+H = 1 moved by up to 0.25 % at ff_hot and 0.08 % at tt against the default time step, so the deck
+keeps the default. Even there, reltol 1e-3 against 1e-4 leaves 0.07 % at H = 1 at ff_hot.
+
+**Gain at H = 1 still just over its 0.15 % share.** With the far-plate gates the block run reads
+-0.158, -0.153 and -0.203 % at ss_cold, tt and ff_hot (-0.153, -0.135 and -0.126 % with reltol 1e-4).
+At ff_hot about -0.11 % is the settled phi2 step at P = 1.29 V, where the amplifier's gain falls,
+-0.07 % the step that reaches P when acc_t opens while the row deselects, and -0.025 % drift over
+the idle slots at 105 C. Not fixed. More amplifier gain, or a row change after acc_t has opened,
+would close it.
+
 ## Adder
 
 **Raw offset of 6 to 15 LSB, drifting with temperature.** Both summing-node switches were 2 um wide,
@@ -152,6 +178,18 @@ transistors, 0.44 ns with four).
 
 **Reset recovery at the falling edge.** The first flow run gave every input, the reset included, half a period after the clock edge. The reset also clears the falling-edge register of the latch strobe, so its recovery check landed on the falling edge and the flow closed it with 0.07 ns to spare at the fast corner. The reset now has 20 % of the period, as it comes from a synchroniser on the phase clock, and the other inputs keep 60 %.
 
+**Reference conversion taken while the bias recovered.** ngspice solved the column rig's operating
+point before d_cosim had run, with every controller output low, so every switch was open, P, u and r
+sat at the 1.8 V rail and the summing nodes near 60 mV. At the first clock edge the reset state
+closed the three loops, the outputs fell 1.3 V, and VBP, which carries about 30 pF of PMOS gate,
+dipped 44 mV and recovered with a time constant of about 0.85 us. At reset release (2.45 us) the
+unity-feedback level was still 1.7 mV high, so conversion 0 read an offset that later conversions did
+not have, and every signal conversion at tt carried about +0.4 LSB. The bias itself was at its point
+from t = 0. The rig now holds the 13 controls that are high under reset through an OR with the reset
+line, so the operating point is the reset state, and the harness resets the controller at time zero.
+Inverting bridges on those 13 lines moved their edges (P gained 0.2 mV a slot) and an extra harness
+input made d_cosim reject the accumulator deck, so neither was kept.
+
 ## Model
 
 **Model noise 30 % above the estimate.** The first model sized its residue noise from the sixteen
@@ -177,6 +215,30 @@ been, and the model's ramp found no transitions. The d_cosim harness now writes 
 every conversion boundary (conversion 0's word times 16, then the same word again), which the
 controller takes in place of a calibration, and the model's own bench lists the controller's
 calibrations and stops if they fall anywhere else.
+
+**The adder fit confounded reference and level.** The six sets of the old adder deck tied VREFN to
+the 1.25 and 0.95 V outputs and VREFP to 0.45 and 0.75 V, so a reference error went into the gain, and
+adder B took adder A's terms. The model has a deck of its own that crosses the three references with
+three output levels and two splits of Vin1 - Vin2 against Vin3 each, and the fit refuses sets without
+that crossing.
+
+**Two ngspice traps in the new adder deck.** `compose ... values 0 -1` is read as the subtraction
+0 - 1, which shifted every set's reference code, and a measure named like a node (`in1a`) hides
+`v(in1a)`, so every set read the first value. The deck uses codes 0, 1 and 2 and measure names of
+their own.
+
+**The planted bias fault escaped the first crossing deck.** With adder A held within VCM +/- 0.3 V the
+fault read inl 0.61 at every corner, because its gain collapse starts above 1.2 V. Adder A's sets now
+reach VCM +/- Vr, where the column's outputs settle, and the fault reads 1.24 to 1.31 LSB.
+
+**offset_calibrated could not see the transistors.** The model placed the whole raw word exactly and
+the residual was read on zero-weighted conversions, which the calibration removes by construction. The
+model now carries each sample's unquantized result with the block terms, and the row is read on an
+image of zero sum with large partial products.
+
+**The ramp stopped short at ss_cold.** With -2.7 % of accumulator gain at H = 1 it crossed 250 of the
+255 transitions and still printed an INL. It now runs from -136 to +136 LSB and fails unless it
+crosses all 255.
 
 ## Benches
 
