@@ -251,3 +251,155 @@ The first is now a row of the project's own, and the other two are listed here.
        than their nominal sum, and the amplifier's top headroom at 1.62 V is the limit that X1
        already met.
      - column and amp_ac at the crossing, run outside CI (datasheet); pending list
+
+The column with its drawn core, model, calibration and controller flow was reviewed again after
+its third landing. Its netlists were read device by device, and the waveforms of a CI run were read
+at the three corners. The findings below come from that review and from short block runs on
+schematics that checked them. T1, T3, T5 to T8, T14, T17 and T18 are closed or covered here; the
+others are not taken yet and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every Cf unit shared one far plate, and the height code switched only the near plates, so in
+       every phi2 the idle units hung between P and VCM (1.4 pF at H = 1). At ss_cold and H = 1 the
+       accumulator's block run read its full-scale gain as -2.7 %. No transistor bench converted at
+       H = 1, 2 or 8.
+     - serious
+     - Each Cf branch has its own far plate, with a gate to the shared far plate when the height code
+       selects it and to VCM when it is idle. agree converts +15/16 at full scale at H = 1 against a
+       zero-weighted conversion at H = 1, and ``make column-heights`` converts sums at H = 1, 2 and 8
+       outside CI.
+     - accumulator block run in ramp, haar and agree (gain_error_h0 to h3 printed at each corner;
+       -0.13 to -0.20 % at H = 1, over the 0.15 % share in some runs and in the pending list); agree,
+       project row error_h1; loops, figure phase_margin_phi2_h8_deg (66.3 degrees or more at every
+       corner and crossing); ``make column-heights``
+   * - T2
+     - The amplifiers slew on their class-A load current in every transfer phase; adder A's ph4 at
+       ss_cold settles only after 170 of the 185 ns.
+     - serious
+     - Not taken yet.
+     - col_adder row, pending
+   * - T3
+     - The column bench's zero-weighted reference conversion ran while the amplifiers' unity-feedback
+       level still fell by 0.8 mV, and sixteen times its R became the offset word. Every signal
+       conversion at tt carried about +0.4 LSB from it.
+     - serious
+     - The cause was the bench, not the bias. ngspice solved the operating point before d_cosim ran,
+       with every controller output low, so the amplifiers sat at the rail, and closing their loops at
+       the first clock edge pulled VBP down 44 mV. The rig now holds the controls that are high under
+       reset through an OR with the reset line, so the operating point is the reset state that the
+       controller's asynchronous reset gives on the chip, and the harness resets the controller at
+       time zero. The unity-feedback level is then flat from t = 0, and the controller needs no wait.
+     - column benches and agree (every signal conversion at tt moved by about -0.4 LSB); the start-up
+       bench prints level_settle_us, the time after a supply ramp until the unity-feedback level stays
+       within 0.1 mV (9.2 us at worst), which the datasheet gives as the least reset time after
+       power-up
+   * - T4
+     - The adders' error follows their output level (about 1.3 mV per volt at 70 dB and a feedback
+       factor of 0.24).
+     - serious
+     - Not taken yet.
+     - col_adder row, pending
+   * - T5
+     - The model's adder fit tied each reference to two output levels, so a reference error went into
+       the gain, and adder B took adder A's terms.
+     - serious
+     - The model's own adder deck (benches/model_adder.sp) crosses the three references with three
+       output levels and two splits of Vin1 - Vin2 against Vin3 each, and gives adder B sets with
+       both inputs on one node. Each addition in the model carries its own gains, an offset, a term
+       for each reference against d = 0 and a curvature about VCM.
+     - agree (row model_agreement), tests of the fit in tests/test_model.py
+   * - T6
+     - The accumulator's block deck loaded P with 300 fF in every phase, while in the column adder
+       A's C1 and the comparators reach P only when they sample it.
+     - serious
+     - The deck loads P with adder A and both comparators, driven by the controller's own phases.
+     - accum bench (row accumulator_gain), the model's accumulator block run in ramp, haar and agree
+   * - T7
+     - offset_calibrated read 0 to 0.141 LSB whatever the raw offset, because the ideal model placed a
+       whole R exactly and the residual was read on zero-weighted conversions.
+     - serious
+     - The model carries each sample's unquantized zero-weighted result with the block terms of the
+       typical corner, calibrates with noise on, and is read on 64 conversions of a zero-sum image
+       with large partial products.
+     - offset bench (row offset_calibrated), tests/test_offset_post.py
+   * - T8
+     - The model's tests passed copies of the model with a sign swapped, an offset doubled, adder B on
+       adder A's terms, the noise doubled, a trip point swapped and an output limit ignored, and the
+       ramp accepted 250 of 255 transitions.
+     - serious
+     - A known-answer test for each term against a Python copy of the cycle equations, and a ramp
+       that fails unless it crosses all 255 transitions. Ten mutants of the model were each caught
+       by the tests.
+     - tests/test_model.py, ramp bench (row inl)
+   * - T9
+     - The controller's bench never changes an input during a conversion, never asserts force_mid and
+       resets at one phase only.
+     - serious
+     - Not taken yet.
+     - rtl bench, pending
+   * - T10
+     - CI converts 61 times and took 352 CPU-minutes.
+     - serious
+     - Not taken yet.
+     - CI time, pending
+   * - T11
+     - Adder B's output drifts by 1.03 mV at 105 C over its 11-phase hold.
+     - moderate
+     - Not taken yet.
+     - none yet
+   * - T12
+     - The plate resistor XRP hides a race of the row change against the summing-node switches, and
+       costs noise; the MIM bottom plates sit on the summing nodes.
+     - moderate
+     - Not taken yet.
+     - none yet
+   * - T13
+     - The README, datasheet and comments fall short of what a newcomer needs to adopt the IP.
+     - moderate
+     - Not taken yet.
+     - none yet
+   * - T14
+     - Read on dark pixels, the offset row still measures only noise, because every decision and level
+       equals those of the calibration.
+     - serious
+     - The row is read on an image of zero sum with large partial products (slots 0 and 1 at 0.7 V
+       and +8/16, slots 2 and 3 at 0.8 V and -7/16). A test plants a term on every addition that
+       takes VREFP. +2 mV moves that image by 0.28 LSB and leaves the calibration unchanged, and no
+       zero-sum image gives VREFP enough weight for +2 mV to pass 0.5 LSB (0.44 LSB at most), so the
+       test plants +4 mV (0.57 LSB) for the check that the figure exceeds 0.5 LSB.
+     - offset bench, tests/test_offset_post.py
+   * - T15
+     - A conversion discarded after every reset would add about 42 CPU-minutes to CI.
+     - serious
+     - No conversion is discarded (see T3).
+     - rtl bench, column benches
+   * - T16
+     - A preset to VCM cannot meet the settling budget on the forced vectors.
+     - serious
+     - Not taken yet.
+     - none yet
+   * - T17
+     - Nothing took precedence over a wait after reset.
+     - moderate
+     - The controller has a start-up wait (a parameter, zero in the product), during which the column
+       is idle, no request starts a calibration and no write is taken. The request left from reset
+       is served by the start-up calibration, so the first height latched after reset is not a
+       change, and calibrating stays high from reset release to its end.
+     - rtl bench (rows logic_bench, logic_reset), run with a wait of zero and of two
+   * - T18
+     - A term linear in the adder's output level is the sum of its two gains, so the fit has a free
+       direction.
+     - moderate
+     - The level term is a curvature about VCM, and each level gets two splits of Vin1 - Vin2
+       against Vin3. Adder B's two gains cannot be told apart with both inputs on one node, so one
+       gain is fitted for both.
+     - tests of the fit in tests/test_model.py

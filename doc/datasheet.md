@@ -49,11 +49,28 @@ capacitor ratio that sets the gain is Cs/Cf of the accumulator.
 | result, result_valid | 8, 1 | D and its one-clock strobe in phase 99 |
 | raw | 12 | R of the last conversion |
 | offset_load, offset_in, offset | 1, 17, 17 | offset word in R units with four fractional bits, written in phase 99 only |
-| calibrating | 1 | high through each calibration conversion and under reset |
+| calibrating | 1 | high under reset, from reset release to the end of the start-up calibration, and through every later calibration |
 | recalibrate | 1 | requests a calibration, which starts with the next conversion |
 
 Under reset the controller holds the three amplifiers in unity feedback with their input plates
 on VCM, so the first conversion after reset starts from a settled state.
+
+## Start-up
+
+Reset must be held for at least 10 us once VDDA is up. The start-up bench ramps the supply in 1 us
+and in 1 ms and reads the time after the ramp until the amplifiers' unity-feedback level stays
+within 0.1 mV of its final value, at most 9.2 us (ff_hot, -40 C, 1 us ramp). After that the column
+is ready at reset release, and the controller starts its calibration with the first conversion. The
+first valid result is strobed at the 1,700th rising clock edge after reset release (sixteen
+calibration conversions and one more, 326.9 us at 5.2 MHz). A system that writes a stored offset
+word at the end of conversion 0 gets its first valid result at the 200th edge (38.5 us).
+
+The controller has a parameter STARTUP_WAIT, zero in the product, for a number of idle conversion
+periods between reset release and the start-up calibration. In them the column is held as under
+reset, no result is strobed, no request starts a calibration and no offset write is taken. Requests
+that arrive meanwhile (recalibrate, a height change) are served by the start-up calibration, the
+first height latched after reset is not a change, and calibrating stays high throughout. The
+controller's bench runs with a wait of zero and of two.
 
 ## Calibration
 
@@ -82,7 +99,7 @@ later boundary, so that a change of height in their vector lists starts no calib
 |---|---|---|
 | bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates (the PMOS one from standard-Vt devices), and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
 | amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 189 x 20 um |
-| accumulator | `col_accum` | Cs = 100 fF MIM unit behind a 29 kOhm poly resistor from the sign unit, Cf bank of 2 + 2 + 4 + 8 units, sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 220 fF output compensation |
+| accumulator | `col_accum` | Cs = 100 fF MIM unit behind a 29 kOhm poly resistor from the sign unit, Cf bank of 2 + 2 + 4 + 8 units whose branches each have their own far plate (on VCM with both plates when idle, so an idle branch never loads P), sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 220 fF output compensation |
 | adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1.5 um (feedback) and 2.85 um (C2), whose channel charges cancel. Drawn as 72 x 57 um |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
 | comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF in a common-centroid row with dummies, stored auto-zero reference for the latch, StrongARM latch with PMOS input. Drawn as 117 x 33 um |
@@ -126,86 +143,120 @@ benches measure the delivered difference on the lines.
 
 ## Results
 
-The figures come from the CI run of commit b2d4e0b (`signoff run signoff/column.toml` on a clean
-clone, 2026-12-20). The amplifiers, adders, preamplifiers and comparators are simulated from their
-extracted layout (capacitance only), and the bias, the accumulator and the drivers from their
-schematics with estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V,
-high R and C) and ff_hot (105 C, 1.98 V, low R and C). The noise is an estimate from .noise. The
-column benches run without device bypass, with the KLU solver and the XSPICE trtol at 3 (see the
-design failures); the same conversions differ by up to a few tenths of an LSB between solver
-settings, so the unquantized figures carry that much numerical uncertainty.
+The figures come from the CI run of commit 945ec73 (`.ci/run` on a clean clone, 2026-12-21). The
+amplifiers, adders, preamplifiers and comparators are simulated from their extracted layout
+(capacitance only), and the bias, the accumulator and the drivers from their schematics with
+estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high R and C) and
+ff_hot (105 C, 1.98 V, low R and C). The noise is an estimate from .noise. The column benches run
+without device bypass, with the KLU solver and the XSPICE trtol at 3 (see the design failures); the
+same conversions differ by up to a few tenths of an LSB between solver settings, so the unquantized
+figures carry that much numerical uncertainty.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Weighted-sum error, bright and forced vectors (LSB) | 0.72 | 0.27 | 0.65 | 1.5 |
-| Same, before rounding, from the last residue (LSB) | 0.71 | 0.42 | 0.69 | |
-| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.80 | 0.15 | 0.78 | 1.5 |
-| Same, before rounding (LSB) | 0.62 | 0.12 | 0.45 | |
-| Weighted-sum error, random signed sums (LSB) | 0.84 | 0.27 | 0.27 | 1.5 |
-| Same, before rounding (LSB) | 0.46 | 0.16 | 0.38 | |
+| Weighted-sum error, bright and forced vectors (LSB) | 0.31 | 0.27 | 0.86 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.46 | 0.45 | 0.56 | |
+| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.27 | 0.14 | 0.80 | 1.5 |
+| Same, before rounding (LSB) | 0.23 | 0.21 | 0.46 | |
+| Weighted-sum error, random signed sums (LSB) | 0.47 | 0.27 | 0.28 | 1.5 |
+| Same, before rounding (LSB) | 0.15 | 0.34 | 0.46 | |
+| Weighted-sum error, +15/16 at full scale at H = 1 (LSB) | 0.19 | 0.10 | 0.22 | 1.5 |
+| Same, before rounding (LSB) | 0.18 | 0.19 | 0.23 | |
 | Span of pixel differences in met conversions (V) | 0.888 | 0.873 | 0.903 | 0.8 at ss_cold |
-| Span of adder outputs in met conversions (V) | 0.874 | 0.843 | 0.910 | 0.8 at ss_cold |
-| Settled accumulator output P, lowest and highest (V) | 0.431, 1.271 | 0.438, 1.263 | 0.423, 1.281 | |
-| Settled adder A output u, lowest and highest (V) | 0.433, 1.271 | 0.439, 1.261 | 0.427, 1.283 | |
-| Settled adder B output r, lowest and highest (V) | 0.417, 1.291 | 0.427, 1.270 | 0.405, 1.315 | |
-| Amplifier gain 30 mV beyond those extremes, worst temperature (dB) | 70.13 | 70.79 | 68.04 | 66 |
-| Raw offset of the zero-weighted conversion in the column bench (LSB) | 0.25 | -0.125 | 1.125 | |
-| Power from VDDA and the references (uW) | 104.2 | 66.2 | 192.5 | 150 at tt |
+| Span of adder outputs in met conversions (V) | 0.875 | 0.843 | 0.909 | 0.8 at ss_cold |
+| Settled accumulator output P, lowest and highest (V) | 0.431, 1.271 | 0.438, 1.264 | 0.422, 1.279 | |
+| Settled adder A output u, lowest and highest (V) | 0.433, 1.271 | 0.439, 1.261 | 0.422, 1.278 | |
+| Settled adder B output r, lowest and highest (V) | 0.417, 1.292 | 0.428, 1.271 | 0.395, 1.305 | |
+| Amplifier gain at the swing rows' levels, worst temperature (dB) | 70.13 | 70.79 | 68.04 | 66 |
+| Raw offset of the zero-weighted conversion in the column bench (LSB) | 0.5 | 0 | 0.375 | |
+| Power from VDDA and the references (uW) | 104.2 | 66.3 | 192.5 | 150 at tt |
 | Amplifier DC gain, worst phase, level and temperature (dB) | 70.88 | 70.99 | 70.02 | 66 |
 | Amplifier phase margin, worst phase, level and temperature (deg) | 69.1 | 69.3 | 68.3 | 60 |
 | Least phase margin of the accumulator and preamplifier loops (deg) | 68.2 | 68.4 | 67.0 | 60 |
+| Accumulator phi2 at H = 8, worst temperature (deg) | 72.2 | 70.1 | 71.8 | 60 |
 | Bias current after supply ramps over its forced value | 1.00000 | 0.99993 | 0.99999 | 0.95 to 1.05 |
-| Noise at the residue, estimate from .noise (LSB rms) | 0.175 | 0.149 | 0.208 | 0.25 |
-| CPU time of one conversion, every core busy (s) | 186 | 195 | 189 | |
+| Unity-feedback level within 0.1 mV after a supply ramp, worst temperature (us) | 9.0 | 8.9 | 9.2 | |
+| Noise at the residue, estimate from .noise (LSB rms) | 0.176 | 0.149 | 0.209 | 0.25 |
+| CPU time of one conversion of the column bench, every core busy (s) | 203 | 210 | 202 | |
 
 The extremes are the lowest and highest settled levels over the column bench's four conversions,
-and the forced vectors set them. The swing rows of amp_ac hold the amplifier at each corner's pair
-of levels, 30 mV beyond them, at -40, 27 and 105 C. Every row is met. The error before rounding is
-still over the 0.5 LSB design aim at tt and ff_hot (0.71 and 0.69 LSB, worst on the forced -8/16
-vector), and about 0.4 LSB of it at tt is common to every signal conversion and absent from the
-zero-weighted one (design failures, Adder). The power at ff_hot is over 150 uW because the bias
-current grows with temperature; the specification holds power at typical only.
+and the forced vectors set them. The swing rows of amp_ac hold the amplifier at fixed pairs of
+levels (0.387 and 1.321 V at tt, 0.397 and 1.300 V at ss_cold, 0.375 and 1.346 V at ff_hot), which
+were 30 mV beyond the extremes of an earlier design. At ff_hot r now reaches 0.395 V, so the low level
+there is 20 mV beyond it; the levels have not been moved yet, which the pending list records. Every
+row is met. The error before rounding meets the 0.5 LSB design aim at tt and ss_cold (0.46 and 0.45
+LSB) and misses it at ff_hot (0.56 LSB, bright vector). It fell by about 0.25 LSB at tt once the
+column benches started from the reset state (design failures, Controller and co-simulation). The
+power at ff_hot is over 150 uW because the bias current grows with temperature; the specification
+holds power at typical only.
 
-Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0 to 0.5 LSB (16
-samples), the accumulator's full-scale gain error is 0.024 to 0.191 LSB referred to 120 LSB of
+Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0.375 to 0.75 LSB (16
+samples), the accumulator's full-scale gain error is 0.001 to 0.255 LSB referred to 120 LSB of
 signal (8 samples, limit 0.37 of the project's own), and the comparators' trip points lie within
 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
-tt at -40, 27 and 105 C and reads 0, 0.25 and 0.75 LSB, so the raw offset moves by at most 0.5 LSB
-from 27 C, against the bound of 1 LSB. The raw offset was 3 to 3.5 LSB before the accumulator's
-feedback switch became a standard-Vt device (CI run of commit e5042be). The make target
-`mismatch-column`, which converts the random signed sums over 8 mismatch samples at tt, was last
-run on commit 1f53b4c, with that earlier feedback switch: the error of the 8-bit result was 0.71 to
-0.90 LSB over the samples, and 0.33 to 0.52 LSB before rounding, with every sample converting all
-three sums. It has not been run on the present design.
+tt at -40, 27 and 105 C and reads 0.75, 0.5 and 1.125 LSB, so the raw offset moves by at most 0.625
+LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
+random signed sums over 8 mismatch samples at tt, was last run on commit 1f53b4c, with an earlier
+feedback switch: the error of the 8-bit result was 0.71 to 0.90 LSB over the samples, and 0.33 to
+0.52 LSB before rounding, with every sample converting all three sums. It has not been run on the
+present design.
 
-The raw offset is calibrated out in operation. With a drift of 0.5 LSB over the temperature range,
+The raw offset is calibrated out in operation. With a drift of 0.625 LSB over the temperature range,
 a calibration taken at one temperature leaves at most that much at another. The system should
 therefore assert recalibrate between frames once the sensor's temperature has moved since the last
 calibration.
+
+### Other heights
+
+The agree bench converts +15/16 at full scale at H = 1 against a zero-weighted conversion at H = 1
+at every corner (table above). The make target `column-heights` converts a wider set outside CI:
+H = 1 at both signs, full scale and mid values, H = 2 sums and differences, and H = 8 random signed
+sums and all eight pixels at full scale at both signs, each height against a zero-weighted
+conversion of its own. It has run once, at tt, on commit b266ff4, before the Cf branches got their
+own far plates and before the column benches started from the reset state, so it shows the design
+that the review found at fault. Every vector met 1.5 LSB there. It has not been run on the present
+design or at ss_cold and ff_hot.
+
+| Vector (tt, commit b266ff4) | D | T/LSB | Error (LSB) | Before rounding (LSB) |
+|---|---|---|---|---|
+| full_positive_h1 | 123 | 123.174 | 0.17 | +0.10 |
+| full_negative_h1 | -122 | -123.184 | 1.18 | +0.61 |
+| mid_positive_h1 | 29 | 28.807 | 0.19 | +0.43 |
+| mid_negative_h1 | -54 | -54.775 | 0.78 | +0.42 |
+| sum_h2 | 68 | 67.877 | 0.12 | +0.08 |
+| difference_h2 | 33 | 33.272 | 0.27 | -0.17 |
+| difference_negative_h2 | -44 | -44.295 | 0.30 | +0.18 |
+| random1_h8 | -6 | -5.850 | 0.15 | +0.26 |
+| random2_h8 | -13 | -13.120 | 0.12 | +0.23 |
+| full_positive_h8 | 123 | 123.287 | 0.29 | -0.04 |
+| full_negative_h8 | -123 | -123.281 | 0.28 | +0.27 |
 
 ### Model and controller
 
 The real-number model of the column (`rtl/column_model.sv`, described in the model document) takes
 its parameters from short block runs at each corner, with the drawn cells extracted. Its figures
-come from the same CI run of commit 67a4524.
+come from the same CI run of commit 945ec73.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| INL of the code transitions, ramp at H = 1 and 8 (LSB) | 0.327 | 0.347 | 0.220 | 1 |
-| Worst distance from the ideal transitions, same ramp (LSB) | 0.75 | 3.75 | 0.375 | |
-| Model against transistors, unquantized error (LSB) | 0.679 | 0.576 | 0.395 | 0.5 |
-| One-level Haar transform of a 32 x 32 image at H = 2 (dB) | 51.06 | 45.07 | 50.74 | 40 (stretch) |
+| INL of the code transitions, ramp at H = 1 and 8, all 255 transitions crossed (LSB) | 0.332 | 0.488 | 0.232 | 1 |
+| Worst distance from the ideal transitions, same ramp (LSB) | 0.375 | 0.5 | 0.5 | |
+| Model against transistors, unquantized error (LSB) | 0.149 | 0.031 | 0.364 | 0.5 |
+| One-level Haar transform of a 32 x 32 image at H = 2 (dB) | 51.59 | 51.08 | 50.80 | 40 (stretch) |
+| Accumulator full-scale gain at H = 1, model's block runs in agree and ramp (%) | -0.129, -0.153 | -0.129, -0.158 | -0.189, -0.203 | 0.15 (budget share) |
+| Same at H = 2 (haar), 4 (agree) and 8 (ramp) (%) | -0.132, -0.119, -0.093 | -0.136, -0.127, -0.093 | -0.094, -0.103, -0.077 | 0.15 (budget share) |
 
-After the controller's own start-up calibration, with the model's noise on at the noise row's bound,
-the mean code of 64 zero-weighted conversions is 0 to 0.141 LSB over the 16 mismatch samples at tt
-(limit 0.5). The model misses the agreement at tt and ss_cold: at tt every signal conversion of the
-transistor column reads 0.36 to 0.62 LSB above the zero-weighted one, and no block run that the
-model draws on shows such a term (see the unquantized error above). The ideal-transition figure at
-ss_cold is the accumulator's gain at H = 1, which the model's block run reads as 2.7 % low (0.5 %
-at tt); no transistor bench of the column converts at H = 1, and this stands in the pending list.
+After the controller's own start-up calibration, with the model's noise at the noise row's bound,
+the mean code of 64 conversions of a zero-sum image with large partial products is 0.016 to 0.156
+LSB over the 16 mismatch samples at tt (limit 0.5), with each sample's unquantized zero-weighted
+result carried by the model. The accumulator's full-scale gain at H = 1 is just over its 0.15 % share
+of the error budget in some runs. The two block runs of the same circuit differ by up to 0.03 %,
+which is about the numerical spread of the deck at H = 1. The pending list records it, and the
+transistor column converts +15/16 at H = 1 within 0.23 LSB at every corner.
 
-The controller's self-checking bench passes its 249 checks with no unknown output after reset, and
-the controller routes on sky130hd with no violation (see Controller layout).
+The controller's self-checking bench passes its 284 checks with no start-up wait and 289 with a wait
+of two, with no unknown output after reset, and the controller routes on sky130hd with no violation
+(see Controller layout).
 
 ## Crossed corners
 
@@ -345,7 +396,7 @@ which the flow computes twice (about 50 s in global routing and again in detaile
 
 ## Plots
 
-Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit b2d4e0b
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit 945ec73
 (amplifiers, adders, preamplifiers and comparators extracted, the rest schematic).
 
 ![Adder outputs during the forced +8/16 conversion at ss_cold](plots/residues_forced_positive.png)
