@@ -298,7 +298,7 @@ others are not taken yet and say so.
        reset through an OR with the reset line, so the operating point is the reset state that the
        controller's asynchronous reset gives on the chip, and the harness resets the controller at
        time zero. The unity-feedback level is then flat from t = 0, and the controller needs no wait.
-     - column benches and agree (every signal conversion at tt moved by about -0.4 LSB); the start-up
+     - column benches and agree (the signal vectors of agree at tt moved by -0.40 and -0.59 LSB); the start-up
        bench prints level_settle_us, the time after a supply ramp until the unity-feedback level stays
        within 0.1 mV (9.2 us at worst), which the datasheet gives as the least reset time after
        power-up
