@@ -212,24 +212,31 @@ The agree bench converts +15/16 at full scale at H = 1 against a zero-weighted c
 at every corner (table above). The make target `column-heights` converts a wider set outside CI:
 H = 1 at both signs, full scale and mid values, H = 2 sums and differences, and H = 8 random signed
 sums and all eight pixels at full scale at both signs, each height against a zero-weighted
-conversion of its own. It has run once, at tt, on commit b266ff4, before the Cf branches got their
-own far plates and before the column benches started from the reset state, so it shows the design
-that the review found at fault. Every vector met 1.5 LSB there. It has not been run on the present
-design or at ss_cold and ff_hot.
+conversion of its own. Its bench ran once at each corner, through `signoff sim` outside CI, on the
+circuits of commit 945ec73 (schematic
+accumulator, bias and drivers, extracted amplifiers, adders, preamplifiers and comparators). Every
+vector is within the specification's 1.5 LSB at every corner. The error before rounding passes the
+0.5 LSB design aim everywhere except all eight pixels at +15/16 at ff_hot (-0.80 LSB, and -0.49 at
+-15/16).
+The table gives the error of the 8-bit result in LSB, with the error before rounding in parentheses.
 
-| Vector (tt, commit b266ff4) | D | T/LSB | Error (LSB) | Before rounding (LSB) |
-|---|---|---|---|---|
-| full_positive_h1 | 123 | 123.174 | 0.17 | +0.10 |
-| full_negative_h1 | -122 | -123.184 | 1.18 | +0.61 |
-| mid_positive_h1 | 29 | 28.807 | 0.19 | +0.43 |
-| mid_negative_h1 | -54 | -54.775 | 0.78 | +0.42 |
-| sum_h2 | 68 | 67.877 | 0.12 | +0.08 |
-| difference_h2 | 33 | 33.272 | 0.27 | -0.17 |
-| difference_negative_h2 | -44 | -44.295 | 0.30 | +0.18 |
-| random1_h8 | -6 | -5.850 | 0.15 | +0.26 |
-| random2_h8 | -13 | -13.120 | 0.12 | +0.23 |
-| full_positive_h8 | 123 | 123.287 | 0.29 | -0.04 |
-| full_negative_h8 | -123 | -123.281 | 0.28 | +0.27 |
+| Vector | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full_positive_h1 | 0.18 (-0.21) | 0.10 (-0.37) | 0.22 (-0.26) |
+| full_negative_h1 | 0.18 (+0.16) | 0.13 (+0.05) | 0.22 (+0.15) |
+| mid_positive_h1 | 0.19 (+0.01) | 0.36 (-0.01) | 0.41 (-0.01) |
+| mid_negative_h1 | 0.21 (-0.06) | 0.10 (-0.10) | 0.10 (-0.04) |
+| sum_h2 | 0.12 (-0.01) | 0.21 (+0.02) | 0.28 (+0.01) |
+| difference_h2 | 0.27 (-0.17) | 0.26 (-0.30) | 0.10 (-0.11) |
+| difference_negative_h2 | 0.29 (+0.05) | 0.61 (+0.13) | 0.12 (-0.03) |
+| random1_h8 | 0.15 (+0.02) | 0.21 (-0.08) | 0.10 (-0.27) |
+| random2_h8 | 0.12 (+0.04) | 0.11 (+0.08) | 0.39 (+0.02) |
+| full_positive_h8 | 0.29 (-0.17) | 0.17 (-0.01) | 0.77 (-0.80) |
+| full_negative_h8 | 0.29 (+0.09) | 0.16 (+0.19) | 0.24 (-0.49) |
+
+An earlier run at tt on commit b266ff4, before the Cf branches got their own far plates and before
+the column benches started from the reset state, also met 1.5 LSB on every vector, with 1.18 LSB
+(0.61 before rounding) on full_negative_h1, against 0.18 LSB (0.16) now.
 
 ### Model and controller
 
