@@ -322,6 +322,21 @@ module controller_tb #(
         offset_load = 1'b0;
     endtask
 
+    // A request after reset release, then a zero-weighted conversion at the height that follows
+    task automatic startup_request(input string name, input request_kind kind, input string what,
+                                   input int next_height, input string where);
+        test_name = name;
+        reset_and_release(2);
+        fork
+            check_startup(what, STARTUP_WAIT > 0 ? RUNS : 3 + RUNS);
+            request_after_release(kind, 0);
+        join
+        zero_vector();
+        convert(next_height);
+        check_conversion($sformatf("zero-weighted %s", where), next_height);
+        check(last_result == 0, $sformatf("zero-weighted result %0d %s", last_result, where));
+    endtask
+
     int calibrated_word;
     int zero_raw;
 
@@ -550,27 +565,10 @@ module controller_tb #(
 
         // Requests after reset release are served by the start-up calibration. With no wait they
         // arrive in it: a request or a height change starts it again, and a write ends it.
-        test_name = "recalibrate after reset release";
-        reset_and_release(2);
-        fork
-            check_startup("request", STARTUP_WAIT > 0 ? RUNS : 3 + RUNS);
-            request_after_release(RECALIBRATE, 0);
-        join
-        zero_vector();
-        convert(2);
-        check_conversion("zero-weighted after the start-up request", 2);
-        check(last_result == 0, $sformatf("zero-weighted result %0d after the start-up request", last_result));
-
-        test_name = "height change after reset release";
-        reset_and_release(2);
-        fork
-            check_startup("height change", STARTUP_WAIT > 0 ? RUNS : 3 + RUNS);
-            request_after_release(HEIGHT_CHANGE, 0);
-        join
-        zero_vector();
-        convert(0);
-        check_conversion("zero-weighted at the new height", 0);
-        check(last_result == 0, $sformatf("zero-weighted result %0d at the new height", last_result));
+        startup_request("recalibrate after reset release", RECALIBRATE, "request", 2,
+                        "after the start-up request");
+        startup_request("height change after reset release", HEIGHT_CHANGE, "height change", 0,
+                        "at the new height");
 
         test_name = "offset write after reset release";
         reset_and_release(2);
