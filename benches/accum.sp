@@ -46,8 +46,10 @@ Aharness [clk rst_n decision_high decision_low]
 + sim_args=["$ROOT/build/rtl/column_harness.vvp" "+vectors+$ROOT/build/accum/column_vectors.hex"]
 
 * controls of the accumulator, adder A and the comparators through 1 kOhm and the drivers
-Abridge_out [acc_r acc_s acc_z acc_fb acc_n acc_t acc_fo acc_fz acc_h1 acc_h2 acc_h3 a_i1 a_i3 a_z
-+ a_p a_n a_o a_fb a_b a_co a_cz cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu cmp_rr cmp_lat]
+.include reset_state.inc
+Abridge_out [acc_r acc_s acc_z_held acc_fb_held acc_n_held acc_t_held acc_fo acc_fz_held acc_h1 acc_h2 acc_h3
++ a_i1 a_i3 a_z_held a_p a_n a_o a_fb_held a_b_held a_co a_cz_held cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu
++ cmp_rr cmp_lat]
 + [acc_r_v acc_s_v acc_z_v acc_fb_v acc_n_v acc_t_v acc_fo_v acc_fz_v acc_h1_v acc_h2_v acc_h3_v
 + a_i1_v a_i3_v a_z_v a_p_v a_n_v a_o_v a_fb_v a_b_v a_co_v a_cz_v cmp_en_v cmp_az_v cmp_ct_v
 + cmp_pr_v cmp_zr_v cmp_uu_v cmp_rr_v cmp_lat_v] logic_out

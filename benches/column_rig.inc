@@ -49,27 +49,7 @@ Aharness [clk rst_n decision_high decision_low]
 + sim_args=["$ROOT/build/rtl/column_harness.vvp"]
 
 * reset state at the operating point
-* ngspice solves the operating point before d_cosim has run, with every controller output low. That
-* leaves the amplifiers at the rail, and the bias then needs about 6 us to recover from their swing
-* into unity feedback. The controls that are high under reset are ORed with the reset line, so the
-* operating point is the reset state that the controller's asynchronous reset sets on the chip. The
-* gates have 1 ps delays so that these lines keep their timing against the others.
-Areset_active rst_n reset_active logic_not
-.model logic_not d_inverter rise_delay=1e-12 fall_delay=1e-12
-Ahold_acc_z [acc_z reset_active] acc_z_held logic_or
-Ahold_acc_fb [acc_fb reset_active] acc_fb_held logic_or
-Ahold_acc_n [acc_n reset_active] acc_n_held logic_or
-Ahold_acc_t [acc_t reset_active] acc_t_held logic_or
-Ahold_acc_fz [acc_fz reset_active] acc_fz_held logic_or
-Ahold_a_z [a_z reset_active] a_z_held logic_or
-Ahold_a_fb [a_fb reset_active] a_fb_held logic_or
-Ahold_a_b [a_b reset_active] a_b_held logic_or
-Ahold_a_cz [a_cz reset_active] a_cz_held logic_or
-Ahold_b_z [b_z reset_active] b_z_held logic_or
-Ahold_b_fb [b_fb reset_active] b_fb_held logic_or
-Ahold_b_b [b_b reset_active] b_b_held logic_or
-Ahold_b_cz [b_cz reset_active] b_cz_held logic_or
-.model logic_or d_or rise_delay=1e-12 fall_delay=1e-12
+.include reset_state.inc
 
 * controls to the column's drivers and rows to the pixels, through 1 kOhm
 Abridge_out [acc_r acc_s acc_z_held acc_fb_held acc_n_held acc_t_held acc_fo acc_fz_held acc_h1 acc_h2 acc_h3 a_i1 a_i3 a_z_held a_p a_n a_o a_fb_held a_b_held a_co a_cz_held b_i1 b_i3 b_z_held b_p b_n b_o b_fb_held b_b_held b_co b_cz_held cmp_en cmp_az cmp_ct cmp_pr cmp_zr cmp_uu cmp_rr cmp_lat]

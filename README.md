@@ -54,7 +54,7 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | error_h1, +15/16 at full scale at H = 1 (project row) | at most 1.5 LSB | 0.22 LSB, 0.23 before rounding (ff_hot) | met |
 | error_full, full-scale sums (project row) | at most 1.5 LSB | 0.80 LSB, 0.46 before rounding (ff_hot) | met |
 | error_random, random signed sums (project row) | at most 1.5 LSB | 0.47 LSB (tt), 0.46 before rounding (ff_hot) | met |
-| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.255 LSB (tt) | met |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.255 LSB (tt); 0.357 LSB once its bench started from the reset state (signoff sim after that run) | met |
 | comparator_trip, 16 mismatch samples (project row) | at most 50 mV | 3.9 mV (tt) | met |
 | offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.625 LSB (tt, 105 C) | met |
 | amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |

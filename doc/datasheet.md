@@ -192,7 +192,8 @@ holds power at typical only.
 
 Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0.375 to 0.75 LSB (16
 samples), the accumulator's full-scale gain error is 0.001 to 0.255 LSB referred to 120 LSB of
-signal (8 samples, limit 0.37 of the project's own), and the comparators' trip points lie within
+signal (8 samples, limit 0.37 of the project's own; 0.060 to 0.357 LSB in a later `signoff sim` run
+once the accumulator bench, like the column rig, started from the reset state), and the comparators' trip points lie within
 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
 tt at -40, 27 and 105 C and reads 0.75, 0.5 and 1.125 LSB, so the raw offset moves by at most 0.625
 LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
