@@ -22,14 +22,17 @@ VENB enb_s 0 {(1-on)*vdd}
 RENB enb_s ENB 1k
 .ends ctl
 
-* supply, references and the accumulator's output P
+* supply, references decoupled as in the column rig, and the accumulator's output P
 VDD VDDA 0 {vdd}
 VREFP refp_s 0 1.25
-RREFP refp_s VREFP 1k
+RREFP refp_s VREFP 50
+CREFP VREFP 0 5p
 VVCM vcm_s 0 0.85
-RVCM vcm_s VCM 1k
+RVCM vcm_s VCM 50
+CVCM VCM 0 5p
 VREFN refn_s 0 0.45
-RREFN refn_s VREFN 1k
+RREFN refn_s VREFN 50
+CREFN VREFN 0 5p
 VP p_s 0 0.85
 RP p_s P 1k
 
