@@ -24,10 +24,12 @@ XSNP A NB VREFN VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58
 * summing node switches
 * Their channel charge is the adder's offset. XSFB's charge at the end of ph1 and ph3 moves the output
 * up, and XSB's, lost when C2 floats in ph3 and taken again when it returns in ph4, moves it down by
-* about half as much per um. At 1.8 times the width the two cancel. XSB is 1.9 times as wide, which
-* leaves an addition 0.2 to 1.5 mV low at every corner and takes up part of the accumulator's offset.
-XSFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low Vt on 0.5 V, its resistance and the summing node set the second pole of ph3, 1 um left 59.5 degrees at ss with low capacitors and 105 C
-XSB NB2 B SUM VSSA sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35 ad=0.83 as=0.83 pd=6.28 ps=6.28 $ 1.9 times XSFB, cancels its charge
+* about half as much per um, so XSB is 1.9 times as wide. An addition then comes out 0.7 to 1.5 mV low
+* at the three corners, which takes up part of the accumulator's offset. Both are standard Vt at the
+* shortest length: on the 0.5 V summing node they give ph3 2.5 to 2.9 degrees more than low-Vt devices
+* of the same width at 0.35 um, with less charge.
+XSFB SUM FB OUT VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ its resistance and the summing node set the second pole of ph3, where no next stage loads the output; 61.2 degrees or more at every crossing of supply and temperature
+XSB NB2 B SUM VSSA sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.83 as=0.83 pd=6.28 ps=6.28 $ 1.9 times XSFB, cancels its charge
 
 * far plate of C2
 XSCON C CO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ double width for the 400 fF of C2

@@ -36,8 +36,8 @@ column names the bench, vector or test that now covers it.
      - At ss, -40 C and 1.62 V a standard-Vt NMOS switch on a 0.75 V summing node is nearly off, and
        low-Vt transmission gates at 0.85 V sit in a dead zone where both devices are below threshold.
      - serious
-     - The low-Vt amplifier input puts the summing node near 0.5 V. Summing-node switches are low-Vt
-       NMOS, and mid-rail switches are wide low-Vt transmission gates.
+     - The low-Vt amplifier input puts the summing node near 0.5 V. Summing-node switches are NMOS,
+       low-Vt or standard-Vt at 0.15 um, and mid-rail switches are wide low-Vt transmission gates.
      - amp_ac and loops with the real switches at ss_cold (rows amp_phase_margin, stability), column
        bench at ss_cold (row error)
    * - R4
@@ -211,7 +211,8 @@ the real-number model and the controller's own bench.
 
 Each block's shortest bench was also run outside CI at the crossings of process, supply, temperature
 and passives that the locked corners leave out (the datasheet lists every run). Three cases failed.
-The first is now a row of the project's own, and the other two are listed here.
+The first is now a row of the project's own, and the other two are listed here, with a fourth
+that the column itself showed later.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +252,12 @@ The first is now a row of the project's own, and the other two are listed here.
        than their nominal sum, and the amplifier's top headroom at 1.62 V is the limit that X1
        already met.
      - column and amp_ac at the crossing, run outside CI (datasheet); pending list
+   * - X4
+     - ph3 margin 58.8 deg (ff) and 59.9 (tt) at 1.62 V, 105 C; amp_ac loaded phases 1 to 3 with a
+       next stage.
+     - moderate
+     - Standard-Vt summing-node switches at 0.15 um: 61.2 deg or more.
+     - amp_ac, rows amp_phase_margin_fast_low_supply, _typical_low_supply
 
 The column with its drawn core, model, calibration and controller flow was reviewed again after
 its third landing. Its netlists were read device by device, and the waveforms of a CI run were read

@@ -100,7 +100,7 @@ later boundary, so that a change of height in their vector lists starts no calib
 | bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates (the PMOS one from standard-Vt devices), and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
 | amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 189 x 20 um |
 | accumulator | `col_accum` | Cs = 100 fF MIM unit behind a 29 kOhm poly resistor from the sign unit, Cf bank of 2 + 2 + 4 + 8 units whose branches each have their own far plate (on VCM with both plates when idle, so an idle branch never loads P), sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 220 fF output compensation |
-| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and low-Vt NMOS summing-node switches of 1.5 um (feedback) and 2.85 um (C2), whose channel charges cancel. Drawn as 72 x 57 um |
+| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and standard-Vt NMOS summing-node switches at 0.15 um, 1.5 um (feedback) and 2.85 um (C2) wide, whose channel charges cancel. Drawn as 72 x 57 um |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
 | comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF in a common-centroid row with dummies, stored auto-zero reference for the latch, StrongARM latch with PMOS input. Drawn as 117 x 33 um |
 | drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers, timed in the table below |

@@ -28,6 +28,14 @@ amplifier gives 69.99 dB at 1.276 V, 65.8 dB at 1.300 V and 54.8 dB at 1.346 V, 
 source and cascode share what is left of the 1.62 V supply. The conversion there is still within
 0.60 LSB. Not fixed; the earlier work on the same headroom is above.
 
+**Gain of 65.55 dB at ff, 1.62 V and 105 C once the open switches hang on the output.** With the
+comparators and the other adder on the output as in the column, adder B's amplifier reads 65.55 dB in
+phase 4 with R at 1.276 V, where the deck that loaded the output with closed switches alone read
+69.99 dB. The comparators' low-Vt PMOS switches on R, four pairs in each, are off with their gates
+only 0.34 V above R at this supply, and their leakage loads the output: the same run without the
+comparators reads 69.8 dB. Not fixed; the project row amp_dc_gain_fast_low_supply stands in the
+pending list.
+
 ## Accumulator
 
 **Gain 5 % high on a full-scale bit plane.** Cs was wired straight to the summing node. After the last active slot the input plate switch opened while Cf was still in feedback, and its signal-dependent charge (7.7 mV on P at 0.59 V) went onto Cf. A switch (acc_t) now connects Cs to the summing node in active slots only, and its driver opens it before the plate switches.
@@ -124,6 +132,31 @@ the 1 um feedback switch and the summing node. The input width alone was not the
 62.9 and 61.0 degrees), nor the standard-Vt cascode (60.6 at 27 C with the low-Vt one). The switches
 are now 1.5 and 2.85 um, still 1.9 apart, which gives 65.6 and 64.4 degrees there and moved the ss_cold
 spread of the adder's error from 2.30 to 2.10 mV.
+
+**Phase margin of 58.8 degrees in ph3 at the low supply, unseen by a deck that loaded every phase.**
+amp_ac loaded the adder's output in all four phases with a next stage on closed switches, about
+0.4 pF, which the column connects only in phase 4 (adder B's inputs in P4 and P6 and the comparators
+in P4 for adder A; adder A's IN3 in P3 and the comparators in P1 and at the final decision for adder
+B). In phases 1 to 3 the output carries only open switches, so in ph3 the crossover rose to 62 MHz,
+toward the pole of XSFB's resistance with the summing node. The old deck read 66.8 degrees at ff,
+1.62 V and 105 C, and the locked corners pair ff with 1.98 V only, so no CI row saw the case. amp_ac
+now holds both adders with their amplifiers, both comparators with their preamplifiers and the
+references decoupled as in the rig, switched as the controller switches them in each step of a
+cycle, and breaks each amplifier's loop in turn. On the low-Vt 1.5 and 2.85 um switches at 0.35 um it
+read 58.83 degrees at ff, 1.62 V, 105 C and 59.86 degrees at tt, 1.62 V, 105 C (project rows
+amp_phase_margin_fast_low_supply and amp_phase_margin_typical_low_supply). Probes at ff, 1.62 V, 105 C
+first: a 30 um amplifier input gave 59.66 degrees and a 16 um NMOS cascode 61.24, each with less gain,
+and neither was taken further. Attempt 1, low-Vt switches of 3 and 5.7 um, gave 62.85 degrees or more
+at every crossing of 1.62 and 1.98 V with -40 and 105 C on tt, ss and ff devices, but the drawn
+adder's error spread by 2.80, 1.95 and 1.45 mV at ss_cold, tt and ff_hot, against 2.30, 1.33 and 1.07
+mV on the same bench (22 to 47 % more), so it is not kept. Attempt 2, kept: standard-Vt switches at
+0.15 um with the same widths, which conduct better on the 0.5 V summing node and carry less charge.
+They give 61.19 degrees or more at every such crossing (the least at ff, 1.62 V, -40 C), a spread of
+2.46, 1.25 and 1.17 mV (7 % more, 6 % less, 9.6 % more), and an addition 0.7 to 1.5 mV low where it
+was 1.5 to 2.6 mV low. In signoff sim runs of the column bench with these
+switches the error before rounding is 0.364, 0.442 and 0.475 LSB at tt, ss_cold and ff_hot, against
+0.459, 0.455 and 0.563 in the CI run of commit 945ec73, and 0.236 LSB on the full-scale sums at ff_hot
+(0.46 before).
 
 **What the adder's error spread is made of.** With the drawn adder at tt and the amplifier replaced
 by an ideal transconductor (1 mS into 3 pF, DC gain 1e5, 100 uA slew current), the six sets still
