@@ -132,3 +132,53 @@ def test_main_prints_both_figures_and_where_the_terms_come_from(model_built, mon
     assert "model_terms_tt.txt" in printed and "noise row's bound" in printed
     assert float(printed.split("calibrated_lsb = ")[1].split()[0]) < 0.5
     assert "calibrated_unquantized_lsb = " in printed
+
+
+# Placement of the sample's offset, on a transfer of known shape in place of the model
+
+SLOPE = 8 * 15 / (16 * LSB)  # F units per volt of offset at P
+
+
+def transfer(monkeypatch, edge, jump):
+    """A rising transfer with a step of jump F units where the offset passes edge (volts)."""
+    calls = []
+
+    def result(folder, values, name):
+        offset = values[f"offset_h{offset_post.HEIGHT}"]
+        calls.append(name)
+        return SLOPE * offset + (jump if offset > edge else 0.0)
+
+    monkeypatch.setattr(offset_post, "zero_result", result)
+    return calls
+
+
+def test_placement_reaches_a_target_off_any_step(monkeypatch):
+    transfer(monkeypatch, edge=1.0, jump=0.04)
+    placed, result = offset_post.place_offset(Path("."), {"offset_h2": 0.0}, 3.9923)
+    assert result == pytest.approx(3.9923, abs=offset_post.PLACEMENT_TOLERANCE)
+    assert placed["offset_h2"] == pytest.approx(3.9923 / SLOPE, rel=1e-3)
+
+
+@pytest.mark.parametrize("target, side", [(3.9923, "high"), (3.9800, "low")])
+def test_placement_takes_the_nearer_side_of_a_step(monkeypatch, target, side):
+    # the step runs from 3.9665 to 4.0065; each target is nearer one side, in both orders
+    edge = 3.9665 / SLOPE
+    calls = transfer(monkeypatch, edge=edge, jump=0.04)
+    placed, result = offset_post.place_offset(Path("."), {"offset_h2": 0.0}, target)
+    assert any(name.startswith("placement_bisect_") for name in calls)
+    expected = 4.0065 if side == "high" else 3.9665
+    assert result == pytest.approx(expected, abs=0.002)
+    assert placed["offset_h2"] == pytest.approx(edge, rel=1e-3)
+
+
+def test_placement_fails_across_a_wide_step(monkeypatch):
+    transfer(monkeypatch, edge=3.9 / SLOPE, jump=0.5)
+    with pytest.raises(BenchError, match="steps from"):
+        offset_post.place_offset(Path("."), {"offset_h2": 0.0}, 4.1)
+
+
+def test_placement_fails_on_a_falling_transfer(monkeypatch):
+    monkeypatch.setattr(offset_post, "zero_result",
+                        lambda folder, values, name: -SLOPE * values["offset_h2"])
+    with pytest.raises(BenchError):
+        offset_post.place_offset(Path("."), {"offset_h2": 0.0}, 3.0)

@@ -27,6 +27,11 @@ IMAGE_COEFFICIENTS = (8, 8, -7, -7, 0, 0, 0, 0)
 # Placing the sample's offset is repeated until the model's zero-weighted result is this close (F units).
 PLACEMENT_TOLERANCE = 0.01
 PLACEMENT_STEPS = 3
+# Where a comparator decision changes, the model's result steps by the mismatch of its adders'
+# weights, a few hundredths of F. A target inside such a step is bracketed and halved this often,
+# and the nearer side is taken if it lies within PLACEMENT_STEP_BOUND (0.0125 LSB) of the target.
+BISECTION_STEPS = 8
+PLACEMENT_STEP_BOUND = 0.1
 
 
 def block_terms_path(corner):
@@ -62,18 +67,49 @@ def zero_result(folder, values, name):
 def place_offset(folder, values, target):
     """The block terms with the accumulator's offset at this height moved until the model's
     zero-weighted result is target. An offset at P counts 15/16 in T, since it enters every plane."""
+    key = f"offset_h{HEIGHT}"
     placed = dict(values)
-    for step in range(PLACEMENT_STEPS):
-        result = zero_result(folder, placed, f"placement_{step}")
+    tried = []
+    for step in range(PLACEMENT_STEPS + 1):
+        name = f"placement_{step}" if step < PLACEMENT_STEPS else "placement_check"
+        result = zero_result(folder, placed, name)
+        tried.append((placed[key], result))
         if abs(result - target) <= PLACEMENT_TOLERANCE:
             return placed, result
-        placed[f"offset_h{HEIGHT}"] += (target - result) / 8 * model_parameters.LSB_V * 16 / 15
-    result = zero_result(folder, placed, "placement_check")
-    if abs(result - target) > PLACEMENT_TOLERANCE:
-        raise BenchError(f"the model's zero-weighted result stays at {result:.4f}, the sample's is {target:.4f}")
-    return placed, result
+        if step < PLACEMENT_STEPS:
+            placed[key] += (target - result) / 8 * model_parameters.LSB_V * 16 / 15
+    offset, result = bisect_step(folder, values, target, tried)
+    return dict(values, **{key: offset}), result
 
 
+def bisect_step(folder, values, target, tried):
+    """The offset whose result lies nearest target, for a target inside a step of the model's
+    transfer: the step is bracketed by the tries of place_offset and halved."""
+    key = f"offset_h{HEIGHT}"
+    below = [item for item in tried if item[1] < target]
+    above = [item for item in tried if item[1] > target]
+    if not below or not above:
+        raise BenchError(f"the model's zero-weighted result stays at {tried[-1][1]:.4f}, the sample's is {target:.4f}")
+    low = max(below, key=lambda item: item[0])
+    high = min(above, key=lambda item: item[0])
+    if low[0] >= high[0]:
+        raise BenchError(f"the model's zero-weighted result falls as its offset rises, near {target:.4f}")
+    for step in range(BISECTION_STEPS):
+        middle = (low[0] + high[0]) / 2
+        result = zero_result(folder, dict(values, **{key: middle}), f"placement_bisect_{step}")
+        if abs(result - target) <= PLACEMENT_TOLERANCE:
+            return middle, result
+        if result < target:
+            low = (middle, result)
+        else:
+            high = (middle, result)
+    nearest = min((low, high), key=lambda item: abs(item[1] - target))
+    if abs(nearest[1] - target) > PLACEMENT_STEP_BOUND:
+        raise BenchError(f"the model's zero-weighted result steps from {low[1]:.4f} to {high[1]:.4f}, "
+                         f"across the sample's {target:.4f}")
+    print(f"model: the sample's result {target:.4f} lies in a step of the model's transfer from {low[1]:.4f} "
+          f"to {high[1]:.4f}; the nearer side is taken")
+    return nearest
 def calibrated(conversions):
     """Mean output code and mean unquantized residual, in LSB, of the image conversions after the
     calibration. The image's weighted sum is zero, so both are the calibrated offset."""
