@@ -152,8 +152,7 @@ the real-number model and the controller's own bench.
        amp_gain_swing_ss_cold and amp_gain_swing_ff_hot: 70.1, 70.8 and 68.0 dB at the worst
        temperature in the CI run of commit b2d4e0b); figures p_high_v to r_low_v and
        error_unquantized_lsb of the column benches (r within 0.405 to 1.315 V). The unquantized error
-       is 0.71, 0.42 and 0.69 LSB at tt, ss_cold and ff_hot, over the 0.5 LSB aim at two corners,
-       and stands in the pending list
+       meets the 0.5 LSB aim at every corner (0.48 LSB at most, CI run of commit 64f89a0)
    * - N3
      - CI used 183 CPU-minutes, and a two-core machine would need about 95 minutes before the layout
        and the model were added.
@@ -174,9 +173,9 @@ the real-number model and the controller's own bench.
      - The accumulator at H = 8 in phi2 had 60.8 degrees at ss_cold and 105 C.
      - moderate
      - Designed for 65 degrees at every corner and crossing.
-     - loops (row stability), amp_ac (row amp_phase_margin): 67.0 and 68.3 degrees at the locked
-       corners (CI run of commit b2d4e0b), and 64.5 and 64.4 degrees at ss with low resistors and
-       capacitors (crossing X2)
+     - loops (row stability): 67.0 degrees at the locked corners (CI run of commit b2d4e0b) and 64.5
+       at ss with low resistors and capacitors (crossing X2). The adders' ph3 misses the target: 61.19
+       degrees or more at every crossing of supply and temperature, 57.7 at X2 (amp_ac, X4).
    * - N6
      - Noise in the model turns offset_calibrated and the agreement into noise tails.
      - serious
@@ -239,10 +238,10 @@ that the column itself showed later.
        at 105 C, because the 1 um summing-node switch and the input capacitance set a pole near
        the crossover.
      - moderate
-     - Summing-node switches of 1.5 and 2.85 um, in the same ratio so that their charges still
-       cancel, give 65.6 and 64.4 degrees there, which is above the limit of 60 but 0.6 degrees
-       short of the 65-degree design target at 105 C.
-     - amp_ac at the crossing, run outside CI (datasheet)
+     - Not met. With summing-node switches of 1.5 and 2.85 um, standard Vt at 0.15 um (X4), and
+       each adder loaded as in the column, ph3 has 57.7 degrees at -40 C there. No row binds slow
+       devices with low capacitors.
+     - amp_ac at the crossing, run outside CI (datasheet); pending list
    * - X3
      - Fast devices at 1.62 V and 105 C: the column converts within 0.60 LSB, but the forced +8/16
        vector takes r to 1.310 V, where the amplifier has about 64 dB (66 dB up to about 1.29 V,

@@ -22,29 +22,29 @@ CMOS Computational Image Sensor" (Nilchi, Aziz, Genov), sections IV and VI.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 945ec73 (2026-12-21,
-`signoff run signoff/column.toml`, all 28 rows met). The amplifiers, adders, preamplifiers and
-comparators are simulated from their extracted layout (capacitance only), and the bias, the
-accumulator and the drivers from their schematics with estimated wire loads. The noise is an
-estimate from .noise, because ngspice has no periodic noise analysis. Items still open stand in
-`signoff/pending` with their reasons.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 64f89a0 (2026-12-21,
+`signoff run signoff/column.toml`). The amplifiers, adders, preamplifiers and comparators are
+simulated from their extracted layout (capacitance only), and the bias, the accumulator and the
+drivers from their schematics with estimated wire loads. The noise is an estimate from .noise,
+because ngspice has no periodic noise analysis. Items still open stand in `signoff/pending` with
+their reasons.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.31 LSB (forced +8/16), 0.46 before rounding (forced -8/16) | met |
-| error: weighted-sum error, every corner | at most 1.5 LSB | 0.86 LSB (ff_hot, bright), 0.56 before rounding (ff_hot, bright) | met |
+| error_typical: weighted-sum error at tt | at most 1.5 LSB | 0.28 LSB, 0.36 before rounding | met |
+| error: weighted-sum error, every corner | at most 1.5 LSB | 0.86 LSB (ff_hot), 0.48 before rounding (ff_hot) | met |
 | input_range | at least 0.8 V | 0.873 V (ss_cold) | met |
 | residue_range | at least 0.8 V | 0.843 V (ss_cold) | met |
 | power, without the pixel model | at most 150 uW | 104.2 uW (tt) | met |
-| amp_dc_gain, every phase, 0.41 to 1.29 V out | at least 66 dB | 70.02 dB (ff_hot, 105 C) | met |
-| amp_phase_margin | at least 60 deg | 68.3 deg (ff_hot, 105 C) | met |
+| amp_dc_gain, each adder in every phase, loaded as in the column | at least 66 dB | 70.02 dB (ff_hot, 105 C) | met |
+| amp_phase_margin, each adder in every phase, loaded as in the column | at least 60 deg | 61.96 deg (ss_cold, -40 C, phase 3) | met |
 | stability, accumulator and preamplifier loops | at least 60 deg | 67.0 deg (ff_hot, -40 C); phi2 at H = 8 70.1 deg (ss_cold, -40 C) | met |
 | startup, bias current after supply ramps | 0.95 to 1.05 | 0.99993 (ss_cold, 105 C); level settled within 0.1 mV 9.2 us after the ramp | met |
 | noise at the residue (estimate from .noise) | at most 0.25 LSB rms | 0.209 LSB (ff_hot) | met |
-| offset_uncalibrated, 16 mismatch samples (stretch) | none | 0.375 to 0.75 LSB (tt) | measured |
+| offset_uncalibrated, 16 mismatch samples (stretch) | none | 0.375 to 0.625 LSB (tt) | measured |
 | offset_calibrated, 16 mismatch samples, zero-sum image (model with the controller) | at most 0.5 LSB | 0.156 LSB (tt) | met |
-| inl, full ramp at H = 1 and 8, all 255 transitions (model) | at most 1 LSB | 0.488 LSB (ss_cold) | met |
-| model_agreement, model against transistors, H = 4 and H = 1 | at most 0.5 LSB | 0.364 LSB (ff_hot, random1); 0.149 at tt, 0.031 at ss_cold | met |
+| inl, full ramp at H = 1 and 8, all 255 transitions (model) | at most 1 LSB | 0.375 LSB (ss_cold) | met |
+| model_agreement, model against transistors, H = 4 and H = 1 | at most 0.5 LSB | 0.308 LSB (ff_hot); 0.094 at tt, 0.055 at ss_cold | met |
 | haar_psnr, one-level Haar transform (model, stretch) | at least 40 dB | 50.8 dB (ff_hot) | met |
 | logic_bench, controller's self-checking bench (Icarus) | no failure | 0 of 284 and 289 checks (start-up wait 0 and 2) | met |
 | logic_reset, unknown controller outputs after reset (Icarus) | none | 0 | met |
@@ -52,22 +52,27 @@ estimate from .noise, because ngspice has no periodic noise analysis. Items stil
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 56.21 ns | met |
 | flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.161 ns | met |
 | error_h1, +15/16 at full scale at H = 1 (project row) | at most 1.5 LSB | 0.22 LSB, 0.23 before rounding (ff_hot) | met |
-| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.80 LSB, 0.46 before rounding (ff_hot) | met |
-| error_random, random signed sums (project row) | at most 1.5 LSB | 0.47 LSB (tt), 0.46 before rounding (ff_hot) | met |
-| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.255 LSB (tt); 0.357 LSB once its bench started from the reset state (signoff sim after that run) | met |
+| error_full, full-scale sums (project row) | at most 1.5 LSB | 0.24 LSB (tt), 0.24 before rounding (ff_hot) | met |
+| error_random, random signed sums (project row) | at most 1.5 LSB | 0.52 LSB (tt), 0.40 before rounding (ff_hot) | met |
+| accumulator_gain, 8 mismatch samples (project row) | at most 0.37 LSB | 0.362 LSB (tt) | met |
 | comparator_trip, 16 mismatch samples (project row) | at most 50 mV | 3.9 mV (tt) | met |
-| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.625 LSB (tt, 105 C) | met |
-| amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 69.99 dB (ff, 1.62 V, 105 C) | met |
+| offset_drift, -40 and 105 C against 27 C (project row) | at most 1 LSB | 0.375 LSB (tt, 105 C) | met |
+| amp_dc_gain_fast_low_supply (project row) | at least 66 dB | 65.55 dB (ff, 1.62 V, 105 C; adder B, phase 4, R at 1.276 V) | open |
+| amp_phase_margin_fast_low_supply (project row) | at least 60 deg | 61.18 deg (ff, 1.62 V, -40 C, phase 3) | met |
+| amp_phase_margin_typical_low_supply (project row) | at least 60 deg | 61.70 deg (tt, 1.62 V, -40 C, phase 3) | met |
 | amp_gain_swing_tt, _ss_cold, _ff_hot: gain 30 mV beyond the column's settled extremes (project rows) | at least 66 dB | 70.13, 70.79 and 68.04 dB (105, -40 and 105 C) | met |
-| adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.30 mV (ss_cold) | open |
+| adder_error of the drawn adder, own configuration (project row) | at most 0.73 mV | 2.46 mV (ss_cold) | open |
 
-The column's configuration ends SIGNOFF PASS in that run. The drawn preamplifier, comparator and
-amplifier each end SIGNOFF PASS in a configuration of their own (DRC, LVS and one row on the cell alone, at the three corners). The drawn adder passes DRC and
-LVS but misses its own row, so its configuration ends SIGNOFF OPEN. The planted faults (a start-up
-device cut off from the bias, a missing via on the amplifier output, a controller that no longer
-recalibrates on a height change, and a bias device with its width and length swapped, which the
-model's ramp catches) are caught. A conversion took 157 to 221 CPU-seconds with every core busy,
-over the 100-second goal, and the CI run took 88 min 43 s on eight cores and 485.1 CPU-minutes, over
+The column's configuration ends SIGNOFF OPEN in that run: the project row
+amp_dc_gain_fast_low_supply, which amp_ac now reads with each adder loaded as the column loads it,
+is missed at 105 C, where the comparators' open low-Vt PMOS switches leak into R, and stands in the
+pending list. The drawn preamplifier, comparator and amplifier each end SIGNOFF PASS in a
+configuration of their own (DRC, LVS and one row on the cell alone, at the three corners). The drawn
+adder passes DRC and LVS but misses its own row, so its configuration ends SIGNOFF OPEN. The planted
+faults (a start-up device cut off from the bias, a missing via on the amplifier output, a controller
+that no longer recalibrates on a height change, and a bias device with its width and length
+swapped, which the model's ramp catches) are caught. A conversion took 209 to 240 CPU-seconds with every core busy,
+over the 100-second goal, and the CI run took 90 min 35 s on eight cores and 516.9 CPU-minutes, over
 its 30-minute and 180-CPU-minute aims, so a two-core machine could not finish it within CI's two
 hours. The pending list carries both.
 

@@ -100,7 +100,7 @@ later boundary, so that a change of height in their vector lists starts no calib
 | bias | `col_bias` | beta multiplier (K = 4) on a 58 um high-resistance poly resistor, PMOS units of 64/4, start-up, wide-swing cascode gates (the PMOS one from standard-Vt devices), and a separate PMOS gate for the comparator preamplifiers; 11.8 uA at tt |
 | amplifier (x3) | `col_amp` | low-Vt NMOS input 40/1 in weak inversion, NMOS cascode 24/1, standard-Vt PMOS cascode 300/2, PMOS source 256/4 carrying 8 uA, and 2 uA bled into the input drain. Drawn as 189 x 20 um |
 | accumulator | `col_accum` | Cs = 100 fF MIM unit behind a 29 kOhm poly resistor from the sign unit, Cf bank of 2 + 2 + 4 + 8 units whose branches each have their own far plate (on VCM with both plates when idle, so an idle branch never loads P), sign unit, switch acc_t that cuts Cs off outside active slots, feedback switch 3 um, Cf near switch 2 um, 220 fF output compensation |
-| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and standard-Vt NMOS summing-node switches at 0.15 um, 1.5 um (feedback) and 2.85 um (C2) wide, whose channel charges cancel. Drawn as 72 x 57 um |
+| adder (x2) | `col_adder` | C1 = 200 fF, C2 = 2 x 200 fF, low-Vt transmission gates on mid-rail nodes, and standard-Vt NMOS summing-node switches at 0.15 um, 1.5 um (feedback) and 2.85 um (C2) wide, whose channel charges cancel. Drawn as 71 x 57 um |
 | preamplifier (x2) | `col_preamp` | low-Vt NMOS 2/1 with two PMOS bias units, 4.5 uA, auto-zeroed by a switch in `col_comp`. Drawn as 42 x 17 um |
 | comparator (x2) | `col_comp` | Ca = Cb = 50 fF, Ct = 25 fF in a common-centroid row with dummies, stored auto-zero reference for the latch, StrongARM latch with PMOS input. Drawn as 117 x 33 um |
 | drivers | `col_drv_sum`, `col_drv_tg` | break-before-make buffers, timed in the table below |
@@ -143,7 +143,7 @@ benches measure the delivered difference on the lines.
 
 ## Results
 
-The figures come from the CI run of commit 945ec73 (`.ci/run` on a clean clone, 2026-12-21). The
+The figures come from the CI run of commit 64f89a0 (`.ci/run` on a clean clone, 2026-12-21). The
 amplifiers, adders, preamplifiers and comparators are simulated from their extracted layout
 (capacitance only), and the bias, the accumulator and the drivers from their schematics with
 estimated wire loads. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high R and C) and
@@ -154,55 +154,54 @@ figures carry that much numerical uncertainty.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Weighted-sum error, bright and forced vectors (LSB) | 0.31 | 0.27 | 0.86 | 1.5 |
-| Same, before rounding, from the last residue (LSB) | 0.46 | 0.45 | 0.56 | |
-| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.27 | 0.14 | 0.80 | 1.5 |
-| Same, before rounding (LSB) | 0.23 | 0.21 | 0.46 | |
-| Weighted-sum error, random signed sums (LSB) | 0.47 | 0.27 | 0.28 | 1.5 |
-| Same, before rounding (LSB) | 0.15 | 0.34 | 0.46 | |
-| Weighted-sum error, +15/16 at full scale at H = 1 (LSB) | 0.19 | 0.10 | 0.22 | 1.5 |
-| Same, before rounding (LSB) | 0.18 | 0.19 | 0.23 | |
+| Weighted-sum error, bright and forced vectors (LSB) | 0.28 | 0.27 | 0.86 | 1.5 |
+| Same, before rounding, from the last residue (LSB) | 0.36 | 0.44 | 0.48 | |
+| Weighted-sum error, full-scale sums at +/-15/16 (LSB) | 0.24 | 0.13 | 0.22 | 1.5 |
+| Same, before rounding (LSB) | 0.18 | 0.15 | 0.24 | |
+| Weighted-sum error, random signed sums (LSB) | 0.52 | 0.28 | 0.27 | 1.5 |
+| Same, before rounding (LSB) | 0.13 | 0.31 | 0.40 | |
+| Weighted-sum error, +15/16 at full scale at H = 1 (LSB) | 0.18 | 0.03 | 0.22 | 1.5 |
+| Same, before rounding (LSB) | 0.14 | 0.26 | 0.23 | |
 | Span of pixel differences in met conversions (V) | 0.888 | 0.873 | 0.903 | 0.8 at ss_cold |
-| Span of adder outputs in met conversions (V) | 0.875 | 0.843 | 0.909 | 0.8 at ss_cold |
+| Span of adder outputs in met conversions (V) | 0.874 | 0.843 | 0.909 | 0.8 at ss_cold |
 | Settled accumulator output P, lowest and highest (V) | 0.431, 1.271 | 0.438, 1.264 | 0.422, 1.279 | |
-| Settled adder A output u, lowest and highest (V) | 0.433, 1.271 | 0.439, 1.261 | 0.422, 1.278 | |
-| Settled adder B output r, lowest and highest (V) | 0.417, 1.292 | 0.428, 1.271 | 0.395, 1.305 | |
+| Settled adder A output u, lowest and highest (V) | 0.433, 1.271 | 0.439, 1.261 | 0.422, 1.277 | |
+| Settled adder B output r, lowest and highest (V) | 0.416, 1.290 | 0.428, 1.272 | 0.396, 1.305 | |
 | Amplifier gain at the swing rows' levels, worst temperature (dB) | 70.13 | 70.79 | 68.04 | 66 |
-| Raw offset of the zero-weighted conversion in the column bench (LSB) | 0.5 | 0 | 0.375 | |
-| Power from VDDA and the references (uW) | 104.2 | 66.3 | 192.5 | 150 at tt |
-| Amplifier DC gain, worst phase, level and temperature (dB) | 70.88 | 70.99 | 70.02 | 66 |
-| Amplifier phase margin, worst phase, level and temperature (deg) | 69.1 | 69.3 | 68.3 | 60 |
+| Raw offset of the zero-weighted conversion in the column bench (LSB) | 0.5 | 0.125 | 0.375 | |
+| Power from VDDA and the references (uW) | 104.2 | 66.2 | 192.5 | 150 at tt |
+| Amplifier DC gain, each adder loaded as in the column, worst phase, level and temperature (dB) | 70.87 | 70.99 | 70.02 | 66 |
+| Amplifier phase margin, each adder loaded as in the column, worst phase, level and temperature (deg) | 62.7 | 62.0 | 62.1 | 60 |
 | Least phase margin of the accumulator and preamplifier loops (deg) | 68.2 | 68.4 | 67.0 | 60 |
 | Accumulator phi2 at H = 8, worst temperature (deg) | 72.2 | 70.1 | 71.8 | 60 |
 | Bias current after supply ramps over its forced value | 1.00000 | 0.99993 | 0.99999 | 0.95 to 1.05 |
 | Unity-feedback level within 0.1 mV after a supply ramp, worst temperature (us) | 9.0 | 8.9 | 9.2 | |
 | Noise at the residue, estimate from .noise (LSB rms) | 0.176 | 0.149 | 0.209 | 0.25 |
-| CPU time of one conversion of the column bench, every core busy (s) | 203 | 210 | 202 | |
+| CPU time of one conversion of the column bench, every core busy (s) | 232 | 240 | 227 | |
 
 The extremes are the lowest and highest settled levels over the column bench's four conversions,
 and the forced vectors set them. The swing rows of amp_ac hold the amplifier at fixed pairs of
 levels (0.387 and 1.321 V at tt, 0.397 and 1.300 V at ss_cold, 0.375 and 1.346 V at ff_hot), which
 were 30 mV beyond the extremes of an earlier design. At ff_hot r now reaches 0.395 V, so the low level
 there is 20 mV beyond it; the levels have not been moved yet, which the pending list records. Every
-row is met. The error before rounding meets the 0.5 LSB design aim at tt and ss_cold (0.46 and 0.45
-LSB) and misses it at ff_hot (0.56 LSB, bright vector). It fell by about 0.25 LSB at tt once the
-column benches started from the reset state (design failures, Controller and co-simulation). The
+row of the specification is met; the project row amp_dc_gain_fast_low_supply is not (see Crossed
+corners). The error before rounding meets the 0.5 LSB design aim at every corner and on every vector
+set (0.48 LSB at most, ff_hot, bright vector). The
 power at ff_hot is over 150 uW because the bias current grows with temperature; the specification
 holds power at typical only.
 
-Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0.375 to 0.75 LSB (16
-samples), the accumulator's full-scale gain error is 0.001 to 0.255 LSB referred to 120 LSB of
-signal (8 samples, limit 0.37 of the project's own; 0.060 to 0.357 LSB in a later `signoff sim` run
-once the accumulator bench, like the column rig, started from the reset state), and the comparators' trip points lie within
-3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a zero-weighted input at
-tt at -40, 27 and 105 C and reads 0.75, 0.5 and 1.125 LSB, so the raw offset moves by at most 0.625
-LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
+Over mismatch at tt, the raw offset of a single zero-weighted conversion is 0.375 to 0.625 LSB (16
+samples), the accumulator's full-scale gain error is 0.060 to 0.362 LSB referred to 120 LSB of
+signal (8 samples, limit 0.37 of the project's own, so only 2 % of margin), and the comparators' trip
+points lie within 3.9 mV of VCM +/- Vr/4 (16 samples, bound 50 mV). The drift bench converts a
+zero-weighted input at tt at -40, 27 and 105 C and reads 0.5, 0.5 and 0.875 LSB, so the raw offset moves by
+at most 0.375 LSB from 27 C, against the bound of 1 LSB. The make target `mismatch-column`, which converts the
 random signed sums over 8 mismatch samples at tt, was last run on commit 1f53b4c, with an earlier
 feedback switch: the error of the 8-bit result was 0.71 to 0.90 LSB over the samples, and 0.33 to
 0.52 LSB before rounding, with every sample converting all three sums. It has not been run on the
 present design.
 
-The raw offset is calibrated out in operation. With a drift of 0.625 LSB over the temperature range,
+The raw offset is calibrated out in operation. With a drift of 0.375 LSB over the temperature range,
 a calibration taken at one temperature leaves at most that much at another. The system should
 therefore assert recalibrate between frames once the sensor's temperature has moved since the last
 calibration.
@@ -243,24 +242,24 @@ the column benches started from the reset state, also met 1.5 LSB on every vecto
 
 The real-number model of the column (`rtl/column_model.sv`, described in the model document) takes
 its parameters from short block runs at each corner, with the drawn cells extracted. Its figures
-come from the same CI run of commit 945ec73.
+come from the same CI run of commit 64f89a0.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| INL of the code transitions, ramp at H = 1 and 8, all 255 transitions crossed (LSB) | 0.332 | 0.488 | 0.232 | 1 |
-| Worst distance from the ideal transitions, same ramp (LSB) | 0.375 | 0.5 | 0.5 | |
-| Model against transistors, unquantized error (LSB) | 0.149 | 0.031 | 0.364 | 0.5 |
-| One-level Haar transform of a 32 x 32 image at H = 2 (dB) | 51.59 | 51.08 | 50.80 | 40 (stretch) |
-| Accumulator full-scale gain at H = 1, model's block runs in agree and ramp (%) | -0.129, -0.153 | -0.129, -0.158 | -0.189, -0.203 | 0.15 (budget share) |
-| Same at H = 2 (haar), 4 (agree) and 8 (ramp) (%) | -0.132, -0.119, -0.093 | -0.136, -0.127, -0.093 | -0.094, -0.103, -0.077 | 0.15 (budget share) |
+| INL of the code transitions, ramp at H = 1 and 8, all 255 transitions crossed (LSB) | 0.283 | 0.375 | 0.273 | 1 |
+| Worst distance from the ideal transitions, same ramp (LSB) | 0.375 | 0.5 | 0.375 | |
+| Model against transistors, unquantized error (LSB) | 0.094 | 0.055 | 0.308 | 0.5 |
+| One-level Haar transform of a 32 x 32 image at H = 2 (dB) | 51.36 | 51.45 | 50.77 | 40 (stretch) |
+| Accumulator full-scale gain at H = 1, model's block runs in agree and ramp (%) | -0.104, -0.102 | -0.167, -0.167 | -0.097, -0.095 | 0.15 (budget share) |
+| Same at H = 2 (haar), 4 (agree) and 8 (ramp) (%) | -0.126, -0.115, -0.082 | -0.151, -0.129, -0.092 | -0.122, -0.104, -0.084 | 0.15 (budget share) |
 
 After the controller's own start-up calibration, with the model's noise at the noise row's bound,
-the mean code of 64 conversions of a zero-sum image with large partial products is 0.016 to 0.156
+the mean code of 64 conversions of a zero-sum image with large partial products is 0 to 0.156
 LSB over the 16 mismatch samples at tt (limit 0.5), with each sample's unquantized zero-weighted
-result carried by the model. The accumulator's full-scale gain at H = 1 is just over its 0.15 % share
-of the error budget in some runs. The two block runs of the same circuit differ by up to 0.03 %,
-which is about the numerical spread of the deck at H = 1. The pending list records it, and the
-transistor column converts +15/16 at H = 1 within 0.23 LSB at every corner.
+result carried by the model. At ss_cold the accumulator's full-scale gain at H = 1 (-0.167 %) and
+at H = 2 (-0.151 %) is over its 0.15 % share of the error budget; at tt and ff_hot every height is
+within it, and the agree and ramp block runs of the same circuit agree within 0.002 %. The pending
+list records it, and the transistor column converts +15/16 at H = 1 within 0.22 LSB at every corner.
 
 The controller's self-checking bench passes its 284 checks with no start-up wait and 289 with a wait
 of two, with no unknown output after reset, and the controller routes on sky130hd with no violation
@@ -274,9 +273,11 @@ crossings below. They are (a) ss, 1.62 V, 105 C, (b) ff, 1.62 V, (c) ff, 1.98 V,
 1.62 V with resistors and capacitors low, and (e) ff, 1.98 V with resistors and capacitors high. The
 amplifier, loop and start-up benches sweep -40, 27 and 105 C at (b), (d) and (e), as their rows do,
 and the other benches run at 105 C at (b) and at the crossing's own temperature elsewhere (-40 C at
-(d), 105 C at (e)). The loops and amp_ac runs are on commit b2d4e0b (at (a) and (c) they are the
-CI run's own temperatures of ss_cold and ff_hot), and the others on commit 9f482d6, which differs
-in the accumulator's feedback switch and output capacitor. The column bench was also run at (b) on
+(d), 105 C at (e)). The amp_ac runs are `signoff sim` runs on the circuits of commit fc9dd71, with
+each adder loaded and switched as in the column. The loops runs are on commit b2d4e0b (at (a) and
+(c) they are the CI run's own temperatures of ss_cold and ff_hot), and the others on commit 9f482d6,
+which differs in the accumulator's feedback switch and output capacitor and in the adder's
+summing-node switches. The column bench was also run at (b) on
 commit b2d4e0b, at 105 C, because the fast pixel drives the forced vectors furthest there. The amplifier and the adder
 are extracted and the other blocks are schematics. The adder's error is mostly a fixed offset per addition, which the
 calibration removes, and its spread about the mean of six input sets is the figure of its own
@@ -285,9 +286,9 @@ configuration. The settling time runs from the start of ph4 until the output sta
 
 | Bench (figure) | (a) | (b) | (c) | (d) | (e) | Limit |
 |---|---|---|---|---|---|---|
-| amp_ac (dc_gain_db, worst) | 71.28 | 69.99 | 71.65 | 70.40 | 69.84 | 66 |
-| amp_ac (phase_margin_deg, worst) | 69.33 | 66.81 | 68.58 | 64.39 | 71.99 | 60 |
-| amp_ac (swing gain at the column's extremes plus 30 mV, pair of the matching locked corner) | 71.12 | 54.79 | 70.96 | 69.94 | 69.30 | 66 |
+| amp_ac (dc_gain_db, worst) | 71.28 | 65.55 | 71.65 | 70.40 | 69.84 | 66 |
+| amp_ac (phase_margin_deg, worst) | 62.86 | 61.18 | 62.13 | 57.71 | 64.49 | 60 |
+| amp_ac (swing gain at the column's extremes plus 30 mV, pair of the matching locked corner) | 71.12 | 51.83 | 70.96 | 69.94 | 69.30 | 66 |
 | loops (phase_margin_deg, worst) | 69.27 | 66.53 | 66.98 | 64.48 | 70.12 | 60 |
 | column (error_lsb, error_unquantized_lsb) | | 0.60, 0.61 | | | | 1.5 |
 | column (r lowest and highest, V) | | 0.403, 1.310 | | | | |
@@ -301,19 +302,24 @@ configuration. The settling time runs from the start of ph4 until the output sta
 | driver (gap_ns, plate switches off before on, least) | 2.33 | 1.60 | 0.46 | 0.51 | 1.58 | above 0 |
 | driver (quiet_ns, summing switch open before plate gates move) | 1.84 | 1.47 | 1.17 | 2.88 | 0.97 | above 0 |
 
-Two cases failed on the way. At (b) the amplifier gave 64.6 dB at 1.29 V out and 105 C with the
-low-Vt PMOS cascode, which had only 0.14 V across it. The standard-Vt cascode brought it to 69.99 dB
-(extracted), and the case is kept as the project row amp_dc_gain_fast_low_supply. At (d) the adder's
-unity-feedback phase ph3 had 59.5 degrees at 105 C, with the 40 um input and the 1 um feedback
-switch. Summing-node switches of 1.5 and 2.85 um brought it to 64.39 degrees, which is above the
-limit but 0.6 degrees short of the 65-degree design target, as is the accumulator's phi1 loop at (d)
-with 64.48 degrees. A third case fails now. At (b) the column converts well (0.60 LSB), but the
-forced +8/16 vector takes r to 1.310 V, and at ff, 1.62 V and 105 C the amplifier holds 66 dB only up
-to about 1.29 V (69.99 dB at 1.276 V, 65.8 dB at 1.300 V, 54.8 dB at 1.346 V), so its gain at r and
-30 mV beyond falls to about 64 and 57 dB. The swing rows of amp_ac take their levels from the locked
-corners, where the supply is 1.98 V at ff, so they do not see this case; it stands in the pending
-list. Every other figure met its limit, and the adder's spread stays over its own share at every
-crossing, as it does at the locked corners.
+Rows of the project's own run (b) and tt at 1.62 V in CI, each at -40, 27 and 105 C:
+amp_dc_gain_fast_low_supply and amp_phase_margin_fast_low_supply at (b), and
+amp_phase_margin_typical_low_supply at tt, 1.62 V. With each adder loaded and switched as in the column, phase 3 has the least
+margin everywhere, because in phases 1 to 3 no next stage hangs on an adder's output, and its least
+value over every crossing of 1.62 and 1.98 V with -40 and 105 C on tt, ss and ff devices is 61.19
+degrees (ff, 1.62 V, -40 C; `signoff sim` runs on the circuits of commit fc9dd71).
+
+Three cases fail now. At (d) the adder's ph3 has 57.71, 58.64 and 59.35 degrees at -40, 27 and 105 C
+on the deck that loads each adder as the column does: below 60 degrees. The specification names no
+corner with slow devices and low capacitors, so no row binds it. At (b) the deck that loads each adder as the column does reads 65.55 dB in adder B's phase 4 with R
+at 1.276 V and 105 C, below the 66 dB of the project row amp_dc_gain_fast_low_supply: the
+comparators' low-Vt PMOS switches on R are off with their gates only 0.34 V above R at this supply,
+and their leakage loads the output (69.8 dB in the same run without the comparators). Also at (b)
+the column converts well (0.60 LSB), but the forced +8/16 vector takes r to 1.310 V, beyond the swing
+where the amplifier keeps 66 dB at this supply (51.83 dB at 1.346 V on the same deck), and the swing
+rows of amp_ac take their levels from the locked corners, where the supply is 1.98 V at ff, so they
+do not see this case. All three stand in the pending list. Every other figure met its limit, and the
+adder's spread stays over its own share at every crossing, as it does at the locked corners.
 
 ## Layout
 
@@ -325,7 +331,8 @@ units sit in a common-centroid row with dummies at both ends. In the adder the P
 transmission gate faces its NMOS half across a routing channel, the C2 switches sit next to C2, and
 the summing node and the floating plate of C2 run on the lowest tracks with a VCM shield beside them.
 Each drawn cell has a configuration of its own with the column's three corners and one row on the
-cell alone. The figures come from the CI run of commit b2d4e0b, and `wiring` is the capacitance that
+cell alone. The adder's figures come from the CI run of commit 64f89a0 and the others' from the CI
+run of commit b2d4e0b (their cells have not changed since), and `wiring` is the capacitance that
 extraction adds outside the devices.
 
 | Cell | Size (um) | Wiring (fF) | Row of its own configuration | tt / ss_cold / ff_hot | Verdict |
@@ -333,7 +340,7 @@ extraction adds outside the devices.
 | col_preamp | 42 x 17 | 91 | gain at the auto-zero point, at least 18 dB | 38.20 / 38.04 / 37.95 dB | SIGNOFF PASS |
 | col_comp | 117 x 33 | 399 | worst trip point from VCM +/- Vr/4, at most 50 mV | 3.91 / 2.34 / 3.91 mV | SIGNOFF PASS |
 | col_amp | 189 x 20 | 521 | DC gain at 0.85 V out with 0.5 pF, at least 66 dB | 76.76 / 73.83 / 78.83 dB | SIGNOFF PASS |
-| col_adder | 72 x 57 | 178 | spread of one addition's error over six input sets about their mean, at most 0.73 mV | 1.33 / 2.30 / 1.07 mV | SIGNOFF OPEN |
+| col_adder | 71 x 57 | 177 | spread of one addition's error over six input sets about their mean, at most 0.73 mV | 1.25 / 2.46 / 1.17 mV | SIGNOFF OPEN |
 
 Every bench of the column simulates the four drawn cells from their extracted netlists (capacitance
 only), and the bias, the accumulator and the drivers from their schematics with estimated wire loads.
@@ -404,7 +411,7 @@ which the flow computes twice (about 50 s in global routing and again in detaile
 
 ## Plots
 
-Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit 945ec73
+Both plots were made by `tools/plots.py` from the column bench runs of the CI run of commit 64f89a0
 (amplifiers, adders, preamplifiers and comparators extracted, the rest schematic).
 
 ![Adder outputs during the forced +8/16 conversion at ss_cold](plots/residues_forced_positive.png)

@@ -110,7 +110,10 @@ unquantized zero-weighted result F_0 = R - d_f + 2 (r_8 - VCM)/Vr. Its post step
 header to run block decks with, so it takes the block terms of the typical corner from
 `tests/cases/model_terms_tt.txt`, which `tools/model_parameters.py` wrote and which must be written
 again whenever a block changes. It moves offset_h2 until the model's zero-weighted result equals F_0
-within 0.01 eighth-LSB units, calibrates with the noise at the noise row's bound of 0.25 LSB rms, and
+within 0.01 eighth-LSB units; where F_0 falls in a step of the model's transfer (a comparator
+decision changes there, and the adders' weights differ by a few hundredths of a unit), it halves the
+bracket eight times and takes the nearer side if that lies within 0.1 unit, and fails otherwise. It
+calibrates with the noise at the noise row's bound of 0.25 LSB rms, and
 converts an image whose weighted sum is zero but whose partial products are large (slots 0 and 1 at
 0.7 V and +8/16, slots 2 and 3 at 0.8 V and -7/16, so P_k is +175, -200, -200 and -200 mV). Dark
 pixels would not do, because with every difference zero the decisions and levels are those of the
